@@ -1,0 +1,128 @@
+kw_rx burst 1011 at 2 Mb/s after 0.5 us without carrier
+
+.include circuits/kw_ifamp.spice
+.include circuits/kw_rx.spice
+
+.param tbit = 500n
+.param tquiet = 500n
+.param tedge = 10n
+.param frf = 400e6
+.param flo = 380e6
+.param tlo = {1/flo}
+.param tlo_edge = 100p
+.param tclk_edge = 2n
+
+* supply
+vsupply vsupply 0 {vdd}
+rsupply vsupply vdd 1
+
+* receiver
+xdut vdd 0 rfp rfn lop lon ith dout kw_rx
+
+* sampling flip-flop
+xsample clk dout 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+cq q 0 5f
+
+* rf source, keyed 0 1011, 2 x 50 ohm into a 100 ohm termination
+* the ac sources find the input divider, and vamp is then set from it
+vamp amp 0 {vin_pk}
+venv env 0 pwl(0 0 {tquiet} 0 {tquiet+tedge} 1
++ {tquiet+tbit} 1 {tquiet+tbit+tedge} 0
++ {tquiet+2*tbit} 0 {tquiet+2*tbit+tedge} 1
++ {tquiet+4*tbit} 1 {tquiet+4*tbit+tedge} 0)
+brfp rfp_emf 0 v = 0.5*v(amp)*v(env)*sin(2*pi*{frf}*time)
+brfn rfn_emf 0 v = -0.5*v(amp)*v(env)*sin(2*pi*{frf}*time)
+vacp rfp_emf rfp_ac dc 0 ac 0.5
+vacn rfn_emf rfn_ac dc 0 ac 0.5 180
+rsp rfp_ac rfp 50
+rsn rfn_ac rfn 50
+rterm rfp rfn 100
+
+* lo, rail to rail, complementary
+vlop losp 0 pulse(0 {vdd} 0 {tlo_edge} {tlo_edge} {tlo/2-tlo_edge} {tlo})
+vlon losn 0 pulse({vdd} 0 0 {tlo_edge} {tlo_edge} {tlo/2-tlo_edge} {tlo})
+rlop losp lop 50
+rlon losn lon 50
+
+* bit clock, rising at mid-bit
+vclk clksrc 0 pulse(0 {vdd} {tbit/2-tclk_edge/2} {tclk_edge} {tclk_edge} {tbit/2-tclk_edge} {tbit})
+rclk clksrc clk 1k
+
+* threshold current, ten times the step, with its source resistance
+ith 0 ith 17u
+rith ith 0 1meg
+
+.control
+* source amplitude for vin_pk at the pins
+op
+let target = v(amp)
+set target = $&target
+ac lin 1 {frf} {frf}
+let emf = $target/mag(v(rfp) - v(rfn))
+alter vamp dc = $&emf
+
+save v(q) v(xdut.det) v(xdut.ref) v(rfp) v(rfn) v(vsupply) i(vsupply)
+tran 25p 2.6u 0 25p
+meas tran vdd_level find v(vsupply) at=0.2u
+let slice = v(xdut.ref) - v(xdut.det)
+let vin = v(rfp) - v(rfn)
+
+let tsample = vector(5)
+let expected = vector(5)
+let tsample[0] = 0.25u
+let tsample[1] = 0.75u
+let tsample[2] = 1.25u
+let tsample[3] = 1.75u
+let tsample[4] = 2.25u
+let expected[0] = 0
+let expected[1] = 1
+let expected[2] = 0
+let expected[3] = 1
+let expected[4] = 1
+
+let bit_errors = 0
+let decoded_word = 0
+let margin = 1e3
+let index = 0
+repeat 5
+  let tq = tsample[index] + 20n
+  let ts = tsample[index]
+  let qlevel = -1
+  let slicein = -1
+  meas tran qlevel find v(q) at=$&tq
+  meas tran slicein find slice at=$&ts
+  if qlevel lt -0.5
+    let bit_errors = bit_errors + 1
+  end
+  let bit = qlevel gt vdd_level/2
+  echo "sample at $&ts s: $&bit"
+  let decoded_word = 2*decoded_word + bit
+  if bit ne expected[index]
+    let bit_errors = bit_errors + 1
+  end
+  let sign = 2*expected[index] - 1
+  let sample_margin = 1e3*sign*slicein
+  if sample_margin lt margin
+    let margin = sample_margin
+  end
+  let index = index + 1
+end
+
+meas tran slicer_mid find slice at=1.25u
+meas tran isupply avg i(vsupply) from=0.3u to=2.5u
+meas tran vin_meas max vin from=0.6u to=0.95u
+
+let decoded = bit_errors eq 0
+let supply_mw = -1e3*vdd_level*isupply
+let slicer_1250_mv = -1e3*slicer_mid
+let vin_meas_mv = 1e3*vin_meas
+echo "bit_errors = $&bit_errors"
+echo "decoded = $&decoded"
+echo "decoded_word = $&decoded_word"
+echo "supply_mw = $&supply_mw"
+echo "margin_mv = $&margin"
+echo "slicer_1250_mv = $&slicer_1250_mv"
+echo "vin_meas_mv = $&vin_meas_mv"
+rusage all
+.endc
+.end
