@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding is a failing case with its severity, the fix taken into the design, and the run that covers it. A second review of the plan added the cases C1 and C2 below. The column "Run" says whether the covering run has been made on the schematic, and where its result is recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 17
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Run
+   * - R1
+     - high
+     - At ss, 1.4 V, 0 C with high passives, one 50 ns detector pole leaves 6 to 11 mV of a 3 mV mark at the following space sample, which is the whole space margin.
+     - Two matched RC sections of about 20 ns on each of DET and REF, and a slicer decision time counted from a 300 mV overload.
+     - detslicer at ss prints DET - REF 50 ns before each space sample after a mark (det_ref_mv_1, det_ref_mv_2) over the 40 draws, and rx_burst prints the slicer input at 1.25 us (slicer_1250_mv). STATUS_R1
+   * - R2
+     - high
+     - A threshold current fed straight into the replica load through the bench's 1 Mohm source resistance loses 1.1 to 1.5 uA of 1.67 uA, so the step follows VDD and corner.
+     - ITH enters an NMOS diode in kw_det and is mirrored 10 to 1 into the replica load, so the bench drives about 17 uA and its shunt takes about 3%. ITH is present at the operating point.
+     - det_op prints DET - REF with no input at every corner and crossing (make det-op). STATUS_R2
+   * - R3
+     - high
+     - A diode-connected pfet_01v8 needs 1.18 V at ss, 0 C, so slicer loads and the bias branch have no headroom at 1.4 V.
+     - Every PMOS is pfet_01v8_lvt.
+     - bias_op and slicer_op print Vds - Vdsat at ss and at ff, 1.4 V, 70 C (make bias-op slicer-op), and startup runs the 100 us ramp at ss. STATUS_R3
+   * - R4
+     - medium
+     - The quad common source follows the LO high level, so a short gm pair loses 0.35 to 0.47 V of Vds and 0.8 to 2.5 dB of gain through DIBL.
+     - gm pair of L 1 um or more with no tail, wide lvt quad, input coupling caps at least 8 times the gm pair's gate capacitance.
+     - mixer prints the gm-pair current and the quad common-source voltage at both LO levels beside droop_db, at every corner. STATUS_R4
+   * - R5
+     - medium
+     - At ss, 1.4 V, 0 C an IF input common mode of 0.8 V leaves the tail 0.08 to 0.12 V, so the stage current follows the common mode.
+     - The IF input common mode is a replica of the pair's Vgs plus the tail's Vdsat.
+     - ifamp_op prints tail Vds - Vdsat and the pair current against the mirror at ss and at ff, 1.4 V (make ifamp-op). STATUS_R5
+   * - R6
+     - medium
+     - 44 rx_burst runs of 130,000 to 260,000 points take 12 to 24 minutes, so the whole run misses the 30 minute aim.
+     - TMAX of 25 ps, few saved nodes, faults aimed at short benches only.
+     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. STATUS_R6
+   * - R7
+     - low
+     - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.
+     - The power at ff is reported beside the row.
+     - rx_burst prints supply_mw at every corner it runs. STATUS_R7
+   * - R8
+     - low
+     - A model without the detector poles and the slicer delay settles at once and shows margin where the transistors fail.
+     - The model takes the detector's two poles and the slicer delay against overdrive from block benches.
+     - Not built yet: the model is on the pending list.
+   * - R9
+     - low
+     - The correlator with addr 0x0000 and no carrier wakes 16 bits after reset, and the winner of clear against a match in one cycle was not stated.
+     - wake needs a mark sampled since reset or clear, and a match in the cycle of clear wins.
+     - Not built yet: the correlator is on the pending list, with these cases in its description.
+   * - R10
+     - low
+     - Adding a root-2 image factor on top of referring through (2/pi) gm RL counts the image band twice.
+     - No further factor is applied.
+     - noise prints the held-state output density, the conversion gain used and the result. STATUS_R10
+   * - C1
+     - high
+     - A start-up circuit that never fires leaves the loop at zero current, which is already its final value when the ramp ends, so a settling time taken against the ramped run's own final value reads about 0 and passes.
+     - startup takes its reference current from a separate operating-point run in the same deck, checks it against the design current, and prints the whole remaining time with started = 0 when the ramped current never reaches it. The planted fault startup_never_injects shows the row failing.
+     - startup at every corner with both ramps, and the fault run. STATUS_C1
+   * - C2
+     - medium
+     - The port table does not say whether addr[15] or addr[0] is the first bit on air, so a correlator and a transmitter can disagree while a bench written with the RTL passes.
+     - addr[15] is the first bit received. The correlator's bench must check this with a fixed, asymmetric sequence typed out in time order (addr = 16'hB000 keyed as 1011 and then twelve spaces).
+     - Not built yet: the rule is in the correlator's pending row.

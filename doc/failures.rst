@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each entry is a first cut that failed in simulation, with its cause and the fix that went into the design.
+
+Bias resistor five times too small
+----------------------------------
+
+The first kw_bias drew 25 uA instead of 5 uA. R_B had been sized for a res_high_po sheet resistance of 2 kohm/sq, but the kit's model gives about 330 ohm/sq at tt (R is about 995 ohm/um times L plus 960 ohm at W 0.35 um, and 230 ohm/um times L plus 280 ohm at W 1.41 um). Every resistor in the chain was resized from those fits, and R_B is now W 1.41 um, L 61 um (about 14 kohm).
+
+Bias current followed the supply
+--------------------------------
+
+Without a cascode, the output currents changed by 9.7% from 1.4 to 1.8 V, through the channel-length modulation of the mirrors. An NMOS cascode in the loop and 32/8 lvt PMOS mirrors bring the change under 2%.
+
+Start-up pull-up kept injecting
+-------------------------------
+
+The start-up node's pull-up took 1.06 uA from the supply in operation, a fifth of a unit current. Three 0.42/20 devices in series now take about 0.09 uA.
+
+PMOS of L 60 um has no model
+----------------------------
+
+A long mirror of L 60 um failed to load, because the pfet_01v8_lvt bins stop at L 20.2 um. The mirrors use L 8 um and wider devices.
+
+Start-up current rang under the trapezoidal method
+--------------------------------------------------
+
+The startup bench read a 6% error in the bias current long after the ramp, from trapezoidal ringing in the charge currents of the long mirror devices. The bench integrates with gear.
+
+Mixer gm pair ran short of current
+----------------------------------
+
+The first gm pair carried 58.8 uA against a plan of about 50 uA a side, with one finger of W 144 um and high source resistance. It is now nine fingers of W 16 um, L 1 um. The mixer's whole draw is 111 uA against a budget of 100 uA, which the power row absorbs.
+
+IF gain 12 dB short
+-------------------
+
+The first kw_if1 and kw_if2 gave 12 dB less than the plan, because the coupling caps divided the signal with the pair's gate and the loads had been sized with the wrong sheet resistance. The couplers are now 1.5 pF, the pairs W 32 um, and the loads about 15 kohm and 14 kohm.
+
+Slicer pair in triode at ss, 1.4 V
+----------------------------------
+
+With diode loads of W 3 um, L 1.5 um, the low side of the first stage sat at 0.48 V at ss, 1.4 V, 0 C, and the input device on that side had 16 mV of Vds above Vdsat. The loads, the cross-coupled pair and the second-stage mirrors are now four times wider, so that node sits near 0.7 V and the margin is 173 mV.
+
+Slicer hysteresis 50% high
+--------------------------
+
+With the cross-coupled pair 1.25 times the diodes, the trip points were at plus and minus 7.5 mV instead of 5 mV, because the first stage runs near weak inversion. A ratio of 1.17 gives plus and minus 5.0 mV at ss (slicer_op).
+
+Bench errors
+------------
+
+Several decks failed before they measured anything: vectors read after a second analysis had replaced the plot, a save placed after .noise, the scalar onoise taken as a density, a test source with its phase reversed, a DC sweep of a latch that lost its state at every point (the trip points are now read from a slow transient triangle), and vectors of rx_burst that were not saved before they were measured.
