@@ -12,6 +12,12 @@ kw_rx burst 1011 at 2 Mb/s after 0.5 us without carrier
 .param tlo_edge = 100p
 .param tclk_edge = 2n
 
+* The LO runs for tpre before the record starts, as it does in a receiver in use. Started
+* with the record, it turns the mixer's output offset into a step of up to about 20 mV that
+* the AC-coupled chain takes about 0.6 us to lose at ss, which reads as a mark at 0.25 us.
+.param tpre = 1u
+.csparam tpre = {tpre}
+
 * supply
 vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 1
@@ -26,10 +32,10 @@ cq q 0 5f
 * rf source, keyed 0 1011, 2 x 50 ohm into a 100 ohm termination
 * the ac sources find the input divider, and vamp is then set from it
 vamp amp 0 {vin_pk}
-venv env 0 pwl(0 0 {tquiet} 0 {tquiet+tedge} 1
-+ {tquiet+tbit} 1 {tquiet+tbit+tedge} 0
-+ {tquiet+2*tbit} 0 {tquiet+2*tbit+tedge} 1
-+ {tquiet+4*tbit} 1 {tquiet+4*tbit+tedge} 0)
+venv env 0 pwl(0 0 {tpre+tquiet} 0 {tpre+tquiet+tedge} 1
++ {tpre+tquiet+tbit} 1 {tpre+tquiet+tbit+tedge} 0
++ {tpre+tquiet+2*tbit} 0 {tpre+tquiet+2*tbit+tedge} 1
++ {tpre+tquiet+4*tbit} 1 {tpre+tquiet+4*tbit+tedge} 0)
 brfp rfp_emf 0 v = 0.5*v(amp)*v(env)*sin(2*pi*{frf}*time)
 brfn rfn_emf 0 v = -0.5*v(amp)*v(env)*sin(2*pi*{frf}*time)
 vacp rfp_emf rfp_ac dc 0 ac 0.5
@@ -45,7 +51,7 @@ rlop losp lop 50
 rlon losn lon 50
 
 * bit clock, rising at mid-bit
-vclk clksrc 0 pulse(0 {vdd} {tbit/2-tclk_edge/2} {tclk_edge} {tclk_edge} {tbit/2-tclk_edge} {tbit})
+vclk clksrc 0 pulse(0 {vdd} {tpre+tbit/2-tclk_edge/2} {tclk_edge} {tclk_edge} {tbit/2-tclk_edge} {tbit})
 rclk clksrc clk 1k
 
 * threshold current, ten times the step, with its source resistance
@@ -60,20 +66,24 @@ set target = $&target
 ac lin 1 {frf} {frf}
 let emf = $target/mag(v(rfp) - v(rfn))
 alter vamp dc = $&emf
+set tpre_value = "$&tpre"
 
 save v(q) v(xdut.det) v(xdut.ref) v(rfp) v(rfn) v(vsupply) i(vsupply)
-tran 25p 2.6u 0 25p
+* record of 2.6 us after the LO's lead
+let tstop = tpre + 2.6u
+tran 25p $&tstop 0 25p
+let tpre = $tpre_value
 meas tran vdd_level find v(vsupply) at=0.2u
 let slice = v(xdut.ref) - v(xdut.det)
 let vin = v(rfp) - v(rfn)
 
 let tsample = vector(5)
 let expected = vector(5)
-let tsample[0] = 0.25u
-let tsample[1] = 0.75u
-let tsample[2] = 1.25u
-let tsample[3] = 1.75u
-let tsample[4] = 2.25u
+let tsample[0] = tpre + 0.25u
+let tsample[1] = tpre + 0.75u
+let tsample[2] = tpre + 1.25u
+let tsample[3] = tpre + 1.75u
+let tsample[4] = tpre + 2.25u
 let expected[0] = 0
 let expected[1] = 1
 let expected[2] = 0
@@ -95,7 +105,8 @@ repeat 5
     let bit_errors = bit_errors + 1
   end
   let bit = qlevel gt vdd_level/2
-  echo "sample at $&ts s: $&bit"
+  let trecord = ts - tpre
+  echo "sample at $&trecord s: $&bit"
   let decoded_word = 2*decoded_word + bit
   if bit ne expected[index]
     let bit_errors = bit_errors + 1
@@ -108,9 +119,14 @@ repeat 5
   let index = index + 1
 end
 
-meas tran slicer_mid find slice at=1.25u
-meas tran isupply avg i(vsupply) from=0.3u to=2.5u
-meas tran vin_meas max vin from=0.6u to=0.95u
+let tmid = tpre + 1.25u
+let tfrom = tpre + 0.3u
+let tto = tpre + 2.5u
+let tmark = tpre + 0.6u
+let tmark_end = tpre + 0.95u
+meas tran slicer_mid find slice at=$&tmid
+meas tran isupply avg i(vsupply) from=$&tfrom to=$&tto
+meas tran vin_meas max vin from=$&tmark to=$&tmark_end
 
 let decoded = bit_errors eq 0
 let supply_mw = -1e3*vdd_level*isupply

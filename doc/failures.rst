@@ -48,6 +48,11 @@ Slicer hysteresis 50% high
 
 With the cross-coupled pair 1.25 times the diodes, the trip points were at plus and minus 7.5 mV instead of 5 mV, because the first stage runs near weak inversion. A ratio of 1.17 gives plus and minus 5.0 mV at ss (slicer_op).
 
+False mark after the LO started
+-------------------------------
+
+The first CI run decoded 37 of 40 mismatch draws at ss, 3 mV (rx_3mv_mismatch). Each of the three failures read the quiet sample at 0.25 us as a mark, with the slicer input 18 to 34 mV on the wrong side, and then decoded 1011 correctly. The rx_burst bench started its LO with the record, from an operating point with LOP low and LON high. In draw 37 the mixer's differential output moved from -8.5 mV at that operating point to a mean of +11.2 mV once the LO switched, and the step overloaded the IF chain. DET - REF came back within 0.5 mV of its quiet value only about 0.6 us later, as the detector's input couplers discharged. A start from both LO phases high, tried first, decoded only 27 of 40 draws and was dropped. The bench now runs the LO for 1 us before the record starts, as the LO of a receiver in use runs before a burst arrives. The settling after the LO is switched on has no row, and was read from draw 37 alone.
+
 Bench errors
 ------------
 
