@@ -9,7 +9,7 @@ all: test
 
 # whole receiver at typical, 1 mV burst
 rx:
-	$(SIM) rx_burst --corner tt --at vin_pk=1e-3
+	$(SIM) rx_burst --corner tt --at vin_pk=1e-3 --samples 0
 	@grep -h "^sample at" $(RUNS).rx_burst/spec/rx_burst/*/run.log
 
 # the checks that CI runs
@@ -38,7 +38,7 @@ ifchain:
 
 # cpu time and accepted points of one rx_burst run at ss
 rx-timing:
-	$(SIM) rx_burst --corner ss --at vin_pk=3e-3
+	$(SIM) rx_burst --corner ss --at vin_pk=3e-3 --samples 0
 	@grep -h -E "(seconds)|timepoints" $(RUNS).rx_burst/spec/rx_burst/*/run.log || \
 	    { echo "no timing lines in the rx_burst log" >&2; exit 1; }
 

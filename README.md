@@ -35,9 +35,28 @@ ITH takes about 17 uA from a source with 1 Mohm in parallel. The detector mirror
 
 Every figure below comes from the schematic with the kit's models (no layout is drawn yet). Each names the bench and the run that made it. "CI" is `signoff run signoff/receiver.toml`, and the corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, high resistors and capacitors) and ff (1.8 V, 70 C, low resistors and capacitors).
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| Burst 1011 at 1 mV, bit errors | 0 | 0, least slicer margin 23.3 mV | tt | CI, rx_burst |
+| Burst 1011 at 3 mV, bit errors | 0 | 0 at every corner, least margin 21.0 mV (ff) | tt, ss, ff | CI, rx_burst |
+| Burst 1011 at 3 mV, share of 40 mismatch draws decoded | at least 0.95 | 1 (40 of 40), least margin 21.6 mV | ss | CI, rx_burst |
+| Detector and slicer, share of 40 mismatch draws resolved | at least 0.95 | 1 (40 of 40), least margin 25.1 mV | ss | CI, detslicer |
+| Mixer conversion gain at 20 MHz | at least 4 dB | 11.2 dB (ff) to 13.6 dB (ss) | tt, ss, ff | CI, mixer |
+| Gain change, LO high level from VDD to 0.7 VDD | under 1 dB | 0.62 dB at most (ss) | tt, ss, ff | CI, mixer |
+| Supply power, LO source excluded | at most 1.0 mW | 0.543 mW | tt, 1 mV | CI, rx_burst |
+| Input-referred noise at 20 MHz (stretch) | at most 12 nV/rtHz | 10.98 nV/rtHz | tt | CI, noise |
+| Bias settling after a supply ramp of 1 us or 100 us | at most 10 us | 2.78 us at most (ss, 1 us ramp) | tt, ss, ff | CI, startup |
+| Beta-multiplier return ratio | at most -2 dB | -4.6 dB at most (ff) | tt, ss, ff | CI, bias_loop |
+| Model against transistors | within 1.5 dB | not built | | |
+| Correlator bench, reset test and flow | | not built | | |
+
+The supply power is 0.327 mW at ss and 0.764 mW at ff with the 3 mV burst (CI, rx_burst). The mixer and kw_if1 rows are held to the schematic until the core is drawn and extracted.
 
 The operating points and headroom at the corner crossings are in doc/operating_points.rst, the design review's cases in doc/design_review.rst, and the design failures in doc/failures.rst. What is not met or not built yet is listed in signoff/pending.
+
+## Start-up
+
+The bias starts by itself within 2.8 us of the end of a supply ramp (startup bench). The LO must then run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain, and the slicer can read a mark for up to about 0.6 us. That figure was read from one mismatch draw at ss on the schematic and is not characterised over corners. The rx_burst bench runs the LO for 1 us before its record starts.
 
 ## Use
 
@@ -54,4 +73,4 @@ Each bench in benches/ is a plain ngspice deck that signoff runs at every corner
 
 ## Run time
 
-RUN_TIME
+The last CI run (`.ci/run` on a clean clone, with an empty HOME) took 11 min 37 s of wall time on 8 cores and ended SIGNOFF OPEN, with every failing item on signoff/pending. The longest bench is rx_burst, whose 44 runs took 5,072 s of ngspice time, the longest single run 141 s. One rx_burst run at ss with the 3 mV burst (`make rx-timing`, run alone) took 91.5 s in ngspice on one thread and 93.0 s of CPU time in all, with 161,501 accepted time points.
