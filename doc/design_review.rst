@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding is a failing case with its severity, the fix taken into the design, and the run that covers it. A second review of the plan added the cases C1 and C2 below. The column "Run" says whether the covering run has been made on the schematic, and where its result is recorded.
+The architecture had a design review before any design work, which worked concrete failing cases through it, and a second reading added the cases C1 and C2. Each row below gives the failing case, its severity, the fix taken into the design, and the run that covers it, with whether that run has been made on the schematic and what it gave.
 
 .. list-table::
    :header-rows: 1

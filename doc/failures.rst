@@ -6,15 +6,15 @@ Each entry is a first cut that failed in simulation, with its cause and the fix 
 Bias resistor five times too small
 ----------------------------------
 
-The first kw_bias drew 25 uA instead of 5 uA. R_B had been sized for a res_high_po sheet resistance of 2 kohm/sq, but the kit's model gives about 330 ohm/sq at tt (R is about 995 ohm/um times L plus 960 ohm at W 0.35 um, and 230 ohm/um times L plus 280 ohm at W 1.41 um). Every resistor in the chain was resized from those fits, and R_B is now W 1.41 um, L 61 um (about 14 kohm).
+R_B had first been sized for a res_high_po sheet resistance of 2 kohm/sq, which made it about five times too small and the bias current far too high. The kit's model gives about 330 ohm/sq at tt (R is about 995 ohm/um times L plus 960 ohm at W 0.35 um, and 230 ohm/um times L plus 280 ohm at W 1.41 um). Every resistor in the chain was sized from those fits, and R_B is now W 1.41 um, L 61 um (about 14 kohm).
 
 Bias current followed the supply
 --------------------------------
 
 Without a cascode, the output currents changed by 9.7% from 1.4 to 1.8 V, through the channel-length modulation of the mirrors. An NMOS cascode in the loop and 32/8 lvt PMOS mirrors bring the change under 2%.
 
-Start-up pull-up kept injecting
--------------------------------
+Start-up pull-up drew 1 uA
+--------------------------
 
 The start-up node's pull-up took 1.06 uA from the supply in operation, a fifth of a unit current. Three 0.42/20 devices in series now take about 0.09 uA.
 
@@ -28,15 +28,15 @@ Start-up current rang under the trapezoidal method
 
 The startup bench read a 6% error in the bias current long after the ramp, from trapezoidal ringing in the charge currents of the long mirror devices. The bench integrates with gear.
 
-Mixer gm pair ran short of current
-----------------------------------
+Mixer gm pair current high
+--------------------------
 
-The first gm pair carried 58.8 uA against a plan of about 50 uA a side, with one finger of W 144 um and high source resistance. It is now nine fingers of W 16 um, L 1 um. The mixer's whole draw is 111 uA against a budget of 100 uA, which the power row absorbs.
+The gm pair first carried 58.8 uA a side against the 50 uA intended, because its drains sit well above the bias diode's and its current rises with Vds. The pair is now nine of the diode's 16 um fingers, which gives about 50 uA a side. The mixer's whole draw is 111 uA against its budget of 100 uA, which the power limit absorbs (0.543 mW for the receiver at tt).
 
 IF gain 12 dB short
 -------------------
 
-The first kw_if1 and kw_if2 gave 12 dB less than the plan, because the coupling caps divided the signal with the pair's gate and the loads had been sized with the wrong sheet resistance. The couplers are now 1.5 pF, the pairs W 32 um, and the loads about 15 kohm and 14 kohm.
+The first kw_if1 and kw_if2 gave 12 dB less than their gain budget. A stage's gain is gm RL times the divider of its coupling cap against the pair's gate, and the first cut was short on these. The couplers are now 1.5 pF, the pairs W 32 um and the loads about 15 kohm and 14 kohm, which gives 41.3 dB for the two stages at tt (ifchain, schematic).
 
 Slicer pair in triode at ss, 1.4 V
 ----------------------------------
@@ -56,4 +56,4 @@ The first CI run decoded 37 of 40 mismatch draws at ss, 3 mV (rx_3mv_mismatch). 
 Bench errors
 ------------
 
-Several decks failed before they measured anything: vectors read after a second analysis had replaced the plot, a save placed after .noise, the scalar onoise taken as a density, a test source with its phase reversed, a DC sweep of a latch that lost its state at every point (the trip points are now read from a slow transient triangle), and vectors of rx_burst that were not saved before they were measured.
+Several decks failed before they measured anything: vectors read after a second analysis had replaced the plot, a save placed after .noise, the scalar onoise taken as a density, a test source with its phase reversed, a DC sweep of a latch that lost its state at every point (the trip points are now read from a slow transient triangle), vectors of rx_burst that were not saved before they were measured, and a comparison written with > in a let line, which ngspice reads as a redirection (the decks use gt and lt).

@@ -17,7 +17,7 @@ Two choices set the design apart, and neither needs trim. The bias is a constant
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in circuits/ with the kit's devices, junction areas on every MOS and a comment on each size.
+Each block is one hand-written SPICE subcircuit in circuits/ with the kit's devices, junction areas on every MOS and the reasons for its sizes in comments.
 
 | Block | Ports | Contents |
 |---|---|---|
