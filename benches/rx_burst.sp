@@ -77,18 +77,10 @@ meas tran vdd_level find v(vsupply) at=0.2u
 let slice = v(xdut.ref) - v(xdut.det)
 let vin = v(rfp) - v(rfn)
 
-let tsample = vector(5)
-let expected = vector(5)
-let tsample[0] = tpre + 0.25u
-let tsample[1] = tpre + 0.75u
-let tsample[2] = tpre + 1.25u
-let tsample[3] = tpre + 1.75u
-let tsample[4] = tpre + 2.25u
-let expected[0] = 0
-let expected[1] = 1
-let expected[2] = 0
-let expected[3] = 1
-let expected[4] = 1
+* one sample in the quiet window, then one at mid-bit
+compose trecord_sample values 0.25e-6 0.75e-6 1.25e-6 1.75e-6 2.25e-6
+compose expected values 0 1 0 1 1
+let tsample = trecord_sample + tpre
 
 let bit_errors = 0
 let decoded_word = 0
