@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a first cut that failed in simulation, with its cause and the fix that went into the design.
+Each entry is a first cut that failed in simulation, with its cause and the fix that went into the design. Every figure here comes from a schematic simulation with the kit's models at tt unless a corner is given, run with signoff sim on the bench that the note names.
 
 Bias resistor five times too small
 ----------------------------------
@@ -11,12 +11,12 @@ R_B had first been sized for a res_high_po sheet resistance of 2 kohm/sq, which 
 Bias current followed the supply
 --------------------------------
 
-Without a cascode, the output currents changed by 9.7% from 1.4 to 1.8 V, through the channel-length modulation of the mirrors. An NMOS cascode in the loop and 32/8 lvt PMOS mirrors bring the change under 2%.
+Without a cascode, the output currents changed by 9.7% from 1.4 to 1.8 V (bias_op), through the channel-length modulation of the mirrors. An NMOS cascode in the loop and 32/8 lvt PMOS mirrors bring the change under 2%.
 
 Start-up pull-up drew 1 uA
 --------------------------
 
-The start-up node's pull-up took 1.06 uA from the supply in operation, a fifth of a unit current. Three 0.42/20 devices in series now take about 0.09 uA.
+The start-up node's pull-up took 1.06 uA from the supply in operation (bias_op), a fifth of a unit current. Three 0.42/20 devices in series now take about 0.09 uA.
 
 PMOS of L 60 um has no model
 ----------------------------
@@ -31,7 +31,7 @@ The startup bench read a 6% error in the bias current long after the ramp, from 
 Mixer gm pair current high
 --------------------------
 
-The gm pair first carried 58.8 uA a side against the 50 uA intended, because its drains sit well above the bias diode's and its current rises with Vds. The pair is now nine of the diode's 16 um fingers, which gives about 50 uA a side. The mixer's whole draw is 111 uA against its budget of 100 uA, which the power limit absorbs (0.543 mW for the receiver at tt).
+The gm pair first carried 58.8 uA a side against the 50 uA intended (mixer), because its drains sit well above the bias diode's and its current rises with Vds. The pair is now nine of the diode's 16 um fingers, which gives about 50 uA a side. The mixer's whole draw is 111 uA against its budget of 100 uA, which the power limit absorbs (0.543 mW for the receiver at tt).
 
 IF gain 12 dB short
 -------------------
@@ -41,7 +41,7 @@ The first kw_if1 and kw_if2 gave 12 dB less than their gain budget. A stage's ga
 Slicer pair in triode at ss, 1.4 V
 ----------------------------------
 
-With diode loads of W 3 um, L 1.5 um, the low side of the first stage sat at 0.48 V at ss, 1.4 V, 0 C, and the input device on that side had 16 mV of Vds above Vdsat. The loads, the cross-coupled pair and the second-stage mirrors are now four times wider, so that node sits near 0.7 V and the margin is 173 mV.
+With diode loads of W 3 um, L 1.5 um, the low side of the first stage sat at 0.48 V at ss, 1.4 V, 0 C, and the input device on that side had 16 mV of Vds above Vdsat (slicer_op). The loads, the cross-coupled pair and the second-stage mirrors are now four times wider, so that node sits near 0.7 V and the margin is 173 mV.
 
 Slicer hysteresis 50% high
 --------------------------
@@ -51,7 +51,7 @@ With the cross-coupled pair 1.25 times the diodes, the trip points were at plus 
 False mark after the LO started
 -------------------------------
 
-The first CI run decoded 37 of 40 mismatch draws at ss, 3 mV (rx_3mv_mismatch). Each of the three failures read the quiet sample at 0.25 us as a mark, with the slicer input 18 to 34 mV on the wrong side, and then decoded 1011 correctly. The rx_burst bench started its LO with the record, from an operating point with LOP low and LON high. In draw 37 the mixer's differential output moved from -8.5 mV at that operating point to a mean of +11.2 mV once the LO switched, and the step overloaded the IF chain. DET - REF came back within 0.5 mV of its quiet value only about 0.6 us later, as the detector's input couplers discharged. A start from both LO phases high, tried first, decoded only 27 of 40 draws and was dropped. The bench now runs the LO for 1 us before the record starts, as the LO of a receiver in use runs before a burst arrives. The settling after the LO is switched on has no row, and was read from draw 37 alone.
+The first CI run decoded 37 of 40 mismatch draws at ss, 3 mV (rx_3mv_mismatch). Each of the three failures read the quiet sample at 0.25 us as a mark, with the slicer input 18 to 34 mV on the wrong side, and then decoded 1011 correctly. The rx_burst bench started its LO with the record, from an operating point with LOP low and LON high. In a copy of the CI deck for draw 37, run with no carrier, the mixer's differential output moved from -8.5 mV at that operating point to a mean of +11.2 mV once the LO switched, and the step overloaded the IF chain. DET - REF came back within 0.5 mV of its quiet value only about 0.6 us later, as the detector's input couplers discharged. A start from both LO phases high, tried first, decoded only 27 of 40 draws and was dropped. The bench now runs the LO for 1 us before the record starts, as the LO of a receiver in use runs before a burst arrives. The settling after the LO is switched on has no row, and was read from draw 37 alone.
 
 Bench errors
 ------------

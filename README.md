@@ -56,7 +56,7 @@ The operating points and headroom at the corner crossings are in doc/operating_p
 
 ## Start-up
 
-The bias starts by itself within 2.8 us of the end of a supply ramp (startup bench). The LO must then run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain, and the slicer can read a mark for up to about 0.6 us. That figure was read from one mismatch draw at ss on the schematic and is not characterised over corners. The rx_burst bench runs the LO for 1 us before its record starts.
+The bias starts by itself within 2.8 us of the end of a supply ramp (CI, startup, schematic). The LO must then run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain, and the slicer can read a mark for up to about 0.6 us. That figure was read from a copy of the CI rx_burst deck for one mismatch draw at ss (draw 37) on the schematic and is not characterised over corners. The rx_burst bench runs the LO for 1 us before its record starts.
 
 ## Use
 
