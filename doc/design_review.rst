@@ -41,7 +41,7 @@ The architecture had a design review before any design work, which worked concre
      - medium
      - 44 rx_burst runs of 130,000 to 260,000 points take 12 to 24 minutes, so the whole run misses the 30 minute aim.
      - TMAX of 25 ps, few saved nodes, faults aimed at short benches only.
-     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: one rx_burst run at ss, 3 mV, run alone with its LO lead of 1 us, took 91.5 s in ngspice on one thread with 161,501 accepted points. The whole CI run took 11 min 37 s on 8 cores, recorded in the README.
+     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: one rx_burst run at ss, 3 mV, run alone with its LO lead of 1 us, took 91.5 s in ngspice on one thread with 161,501 accepted points. The whole CI run took 8 min 8 s on 8 cores, recorded in the README.
    * - R7
      - low
      - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.

@@ -73,4 +73,4 @@ Each bench in benches/ is a plain ngspice deck that signoff runs at every corner
 
 ## Run time
 
-The last CI run (`.ci/run` on a clean clone, with an empty HOME) took 11 min 37 s of wall time on 8 cores and ended SIGNOFF OPEN, with every failing item on signoff/pending. The longest bench is rx_burst, whose 44 runs took 5,072 s of ngspice time, the longest single run 141 s. One rx_burst run at ss with the 3 mV burst (`make rx-timing`, run alone) took 91.5 s in ngspice on one thread and 93.0 s of CPU time in all, with 161,501 accepted time points.
+The last CI run (`.ci/run` on a clean clone, with an empty HOME) took 8 min 8 s of wall time on 8 cores and ended SIGNOFF OPEN, with every failing item on signoff/pending. The longest bench is rx_burst, whose 44 runs took 3,560 s of ngspice time, the longest single run 92 s. An earlier CI run of the same benches, with other work on the machine, took 11 min 37 s. One rx_burst run at ss with the 3 mV burst (`make rx-timing`, run alone) took 91.5 s in ngspice on one thread and 93.0 s of CPU time in all, with 161,501 accepted time points.
