@@ -1,13 +1,45 @@
-kw_bias loop gain
-vsup vdd 0 {vdd}
-xdut vdd 0 imix if1 if2 det slc kw_bias
+kw_bias loop gain, loaded by the receiver's blocks
 
-* block input diodes
-xlmix imix imix 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlif1 if1 if1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlif2 if2 if2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xldet det det 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlslc slc slc 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include circuits/kw_ifamp.spice
+
+vsup vdd 0 {vdd}
+xdut vdd 0 imix if1 if2 idet islc kw_bias
+
+* output currents
+vmix imix dmix 0
+vif1 if1 dif1 0
+vif2 if2 dif2 0
+vdet idet ddet 0
+vslc islc dslc 0
+
+* blocks on the bias outputs, as kw_rx joins them
+xmixer vdd 0 rfp rfn lop lon ifp ifn dmix kw_mixer
+xifamp vdd 0 ifp ifn if2p if2n dif1 dif2 kw_ifamp
+xdet vdd 0 if2p if2n th det ref ddet kw_det
+xslicer vdd 0 ref det dout dslc kw_slicer
+cw_ifp ifp 0 15f
+cw_ifn ifn 0 15f
+cw_if2p if2p 0 20f
+cw_if2n if2n 0 20f
+cw_det det 0 10f
+cw_ref ref 0 10f
+cw_dout dout 0 5f
+cw_ib_mix imix 0 30f
+cw_ib_if1 if1 0 40f
+cw_ib_if2 if2 0 50f
+cw_ib_det idet 0 60f
+cw_ib_slc islc 0 60f
+
+* quiet inputs, lo held with lop high
+rsp rfp 0 50
+rsn rfn 0 50
+rterm rfp rfn 100
+rlop vdd lop 50
+rlon lon 0 50
+
+* threshold current from the supply
+ith vdd th 17u
+rth vdd th 1meg
 
 * Current is injected into nbias, then into pbias, through top-level names that ngspice joins to the
 * nets inside xdut, so the cell is never cut. With vn1, vp1 and vn2, vp2 the responses to each run,

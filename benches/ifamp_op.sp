@@ -6,48 +6,50 @@ kw_ifamp operating point, tail headroom and pair current of each stage
 vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 
-* bias
-ibif1 vdd ibif1 5u
-rbif1 vdd ibif1 10meg
-ibif2 vdd ibif2 5u
-rbif2 vdd ibif2 10meg
+* bias at the bench's own corner, with the current of each IF output
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+vib1 ib_if1 if1_bias 0
+vib2 ib_if2 if2_bias 0
+cw_ib_mix ib_mix 0 30f
+cw_ib_if1 ib_if1 0 40f
+cw_ib_if2 ib_if2 0 50f
+cw_ib_det ib_det 0 60f
+cw_ib_slc ib_slc 0 60f
 
-* mixer output copy, 7.5 kohm loads to vdd
-xsrcp vdd inp 0 sky130_fd_pr__res_high_po w=1.41 l=31.4
-xsrcn vdd inn 0 sky130_fd_pr__res_high_po w=1.41 l=31.4
+* quiet mixer as the source, lo held with lop high
+rsp rfp 0 50
+rsn rfn 0 50
+rterm rfp rfn 100
+rlop vdd lop 50
+rlon lon 0 50
+xmix vdd 0 rfp rfn lop lon inp inn ib_mix kw_mixer
+cw_inp inp 0 15f
+cw_inn inn 0 15f
 
-xamp vdd 0 inp inn outp outn ibif1 ibif2 kw_ifamp
+xamp vdd 0 inp inn outp outn if1_bias if2_bias kw_ifamp
+cw_outp outp 0 20f
+cw_outn outn 0 20f
 
-* detector input copy, 1.5 pF couplers into 40 um2 gates
-xcdp outp detp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xcdn outn detn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-vdetcm detcm 0 0.7
-xrdp detcm detp 0 sky130_fd_pr__res_high_po w=0.35 l=99.5
-xrdn detcm detn 0 sky130_fd_pr__res_high_po w=0.35 l=99.5
-xmdp vdd detp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdn vdd detn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* tail copies at each stage's gate and drain voltages, for vdsat
-etail1 tail1 0 xamp.x1.tail 0 1
-etail2 tail2 0 xamp.x2.tail 0 1
-xtail1 tail1 ibif1 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
-xtail2 tail2 ibif2 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
-
-* load copies, for the pair current from the drops
-vrl1 rl1 0 0
-xrl1 vdd rl1 0 sky130_fd_pr__res_high_po w=1.41 l=64
-vrl2 rl2 0 0
-xrl2 vdd rl2 0 sky130_fd_pr__res_high_po w=1.41 l=59.7
+* kw_det and kw_slicer as the load
+xdet vdd 0 outp outn th det ref ib_det kw_det
+xslicer vdd 0 ref det dout ib_slc kw_slicer
+cw_det det 0 10f
+cw_ref ref 0 10f
+cw_dout dout 0 5f
+ith vdd th 17u
+rth vdd th 1meg
 
 .control
 op
-let ipair1 = (2*v(vdd) - v(xamp.midp) - v(xamp.midn))*i(vrl1)/v(vdd)
-let ipair2 = (2*v(vdd) - v(outp) - v(outn))*i(vrl2)/v(vdd)
-* mirror ratio 10 on the bench current less its shunt
-let imirror1 = 10*(5u - (v(vdd) - v(ibif1))/10meg)
-let imirror2 = 10*(5u - (v(vdd) - v(ibif2))/10meg)
-let headroom1 = 1e3*(v(xamp.x1.tail) - @m.xtail1.msky130_fd_pr__nfet_01v8[vdsat])
-let headroom2 = 1e3*(v(xamp.x2.tail) - @m.xtail2.msky130_fd_pr__nfet_01v8[vdsat])
+let ipair1 = @m.xamp.x1.xtail.msky130_fd_pr__nfet_01v8[id]
+let ipair2 = @m.xamp.x2.xtail.msky130_fd_pr__nfet_01v8[id]
+* mirror ratio from the tail and diode widths
+let ratio_mirror1 = @m.xamp.x1.xtail.msky130_fd_pr__nfet_01v8[w]/@m.xamp.x1.xdiode.msky130_fd_pr__nfet_01v8[w]
+let ratio_mirror2 = @m.xamp.x2.xtail.msky130_fd_pr__nfet_01v8[w]/@m.xamp.x2.xdiode.msky130_fd_pr__nfet_01v8[w]
+let imirror1 = ratio_mirror1*i(vib1)
+let imirror2 = ratio_mirror2*i(vib2)
+let headroom1 = 1e3*(v(xamp.x1.tail) - @m.xamp.x1.xtail.msky130_fd_pr__nfet_01v8[vdsat])
+let headroom2 = 1e3*(v(xamp.x2.tail) - @m.xamp.x2.xtail.msky130_fd_pr__nfet_01v8[vdsat])
 let ratio1 = ipair1/imirror1
 let ratio2 = ipair2/imirror2
 let vcm1 = v(xamp.x1.cm)
@@ -56,14 +58,20 @@ let vout1 = (v(xamp.midp) + v(xamp.midn))/2
 let vout2 = (v(outp) + v(outn))/2
 let ipair1_ua = 1e6*ipair1
 let ipair2_ua = 1e6*ipair2
+let ibias1_ua = 1e6*i(vib1)
+let ibias2_ua = 1e6*i(vib2)
 echo "if1_tail_margin_mv = $&headroom1"
 echo "if1_pair_ratio = $&ratio1"
 echo "if1_pair_ua = $&ipair1_ua"
+echo "if1_bias_ua = $&ibias1_ua"
+echo "if1_mirror_ratio = $&ratio_mirror1"
 echo "if1_vcm = $&vcm1"
 echo "if1_vout = $&vout1"
 echo "if2_tail_margin_mv = $&headroom2"
 echo "if2_pair_ratio = $&ratio2"
 echo "if2_pair_ua = $&ipair2_ua"
+echo "if2_bias_ua = $&ibias2_ua"
+echo "if2_mirror_ratio = $&ratio_mirror2"
 echo "if2_vcm = $&vcm2"
 echo "if2_vout = $&vout2"
 .endc

@@ -7,11 +7,19 @@ vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 vimix vdd vdd_mix 0
 
-* bias
-ibmix vdd ibmix 5u
-rbmix vdd ibmix 10meg
-ibif1 vdd ibif1 5u
-rbif1 vdd ibif1 10meg
+* bias at the bench's own corner
+* The bias outputs of the stages after kw_if1 feed copies of those stages' input diodes,
+* so that every mirror works at its receiver drain voltage. The bench holds kw_bias, kw_mixer
+* and kw_if1 alone because the core's configuration lists only those cells.
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+xdif2 ib_if2 ib_if2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xdslc ib_slc ib_slc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ib_mix ib_mix 0 30f
+cw_ib_if1 ib_if1 0 40f
+cw_ib_if2 ib_if2 0 50f
+cw_ib_det ib_det 0 60f
+cw_ib_slc ib_slc 0 60f
 
 * rf carrier, 2 x 50 ohm with a 100 ohm termination
 * the ac sources find the input divider, and vamp is then set from it
@@ -32,11 +40,15 @@ blon lon_src 0 v = (1 - v(lounit))*v(lohi)
 rlop lop_src lop 50
 rlon lon_src lon 50
 
-xmix vdd_mix 0 rfp rfn lop lon ifp ifn ibmix kw_mixer
-xif1 vdd 0 ifp ifn if1p if1n ibif1 kw_if1
+xmix vdd_mix 0 rfp rfn lop lon ifp ifn ib_mix kw_mixer
+xif1 vdd 0 ifp ifn if1p if1n ib_if1 kw_if1
+cw_ifp ifp 0 15f
+cw_ifn ifn 0 15f
+cw_if1p if1p 0 20f
+cw_if1n if1n 0 20f
 
 .control
-save v(rfp) v(rfn) v(ifp) v(ifn) v(xmix.csp) v(xmix.csn) i(vimix) v(amp) v(lohi)
+save v(rfp) v(rfn) v(ifp) v(ifn) i(vimix) v(amp) v(lohi)
 
 * source amplitude for vin_pk at the pins
 op
@@ -59,13 +71,11 @@ let ifs = vif*sin(2*pi*20e6*time)
 let rfc = vrf*cos(2*pi*400e6*time)
 let rfs = vrf*sin(2*pi*400e6*time)
 let igm = i(vimix)/2
-let vcs = (v(xmix.csp) + v(xmix.csn))/2
 meas tran ifc_int integ ifc from=100n to=250n
 meas tran ifs_int integ ifs from=100n to=250n
 meas tran rfc_int integ rfc from=100n to=250n
 meas tran rfs_int integ rfs from=100n to=250n
 meas tran igm_avg avg igm from=100n to=250n
-meas tran vcs_avg avg vcs from=100n to=250n
 let if_pk = 2*sqrt(ifc_int^2 + ifs_int^2)/150n
 let rf_pk = 2*sqrt(rfc_int^2 + rfs_int^2)/150n
 let gain_db = 20*log10(if_pk/rf_pk)
@@ -76,7 +86,6 @@ set conv_gain_db = $&gain_db
 set rf_pk_mv = $&rf_pk_mv
 set if_pk_mv = $&if_pk_mv
 set i_gm_ua = $&i_gm_ua
-set v_cs = $&vcs_avg
 
 * lo high level at 0.7 VDD
 let lo_low = 0.7*$vdd_level
@@ -89,13 +98,11 @@ let ifs = vif*sin(2*pi*20e6*time)
 let rfc = vrf*cos(2*pi*400e6*time)
 let rfs = vrf*sin(2*pi*400e6*time)
 let igm = i(vimix)/2
-let vcs = (v(xmix.csp) + v(xmix.csn))/2
 meas tran ifc_int integ ifc from=100n to=250n
 meas tran ifs_int integ ifs from=100n to=250n
 meas tran rfc_int integ rfc from=100n to=250n
 meas tran rfs_int integ rfs from=100n to=250n
 meas tran igm_avg avg igm from=100n to=250n
-meas tran vcs_avg avg vcs from=100n to=250n
 let if_pk = 2*sqrt(ifc_int^2 + ifs_int^2)/150n
 let rf_pk = 2*sqrt(rfc_int^2 + rfs_int^2)/150n
 let gain_low_db = 20*log10(if_pk/rf_pk)
@@ -109,8 +116,6 @@ echo "rf_pk_mv = $rf_pk_mv"
 echo "if_pk_mv = $if_pk_mv"
 echo "i_gm_ua = $i_gm_ua"
 echo "i_gm_low_ua = $&i_gm_low_ua"
-echo "v_cs = $v_cs"
-echo "v_cs_low = $&vcs_avg"
 .endc
 
 .end

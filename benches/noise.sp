@@ -1,16 +1,20 @@
 kw_mixer input-referred noise at 20 MHz, quad held in one state, referred through the measured conversion gain
 
+.include circuits/kw_ifamp.spice
+
 .param vin_pk = 1e-3
 
 * supply
 vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 
-* bias
-ibmix vdd ibmix 5u
-rbmix vdd ibmix 10meg
-ibif1 vdd ibif1 5u
-rbif1 vdd ibif1 10meg
+* bias at the bench's own corner, every output into its own block
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+cw_ib_mix ib_mix 0 30f
+cw_ib_if1 ib_if1 0 40f
+cw_ib_if2 ib_if2 0 50f
+cw_ib_det ib_det 0 60f
+cw_ib_slc ib_slc 0 60f
 
 * rf carrier, 2 x 50 ohm with a 100 ohm termination
 * the source and termination are noiseless, so the figure is the mixer's own
@@ -31,18 +35,44 @@ blon lon_src 0 v = {vdd}*v(switch)*(1 - v(lounit))
 rlop lop_src lop 50
 rlon lon_src lon 50
 
-xmix vdd 0 rfp rfn lop lon ifp ifn ibmix kw_mixer
-xif1 vdd 0 ifp ifn if1p if1n ibif1 kw_if1
+* the chain, as kw_rx joins it
+xmix vdd 0 rfp rfn lop lon ifp ifn ib_mix kw_mixer
+xifamp vdd 0 ifp ifn if2p if2n ib_if1 ib_if2 kw_ifamp
+xdet vdd 0 if2p if2n th det ref ib_det kw_det
+xslicer vdd 0 ref det dout ib_slc kw_slicer
+cw_ifp ifp 0 15f
+cw_ifn ifn 0 15f
+cw_if2p if2p 0 20f
+cw_if2n if2n 0 20f
+cw_det det 0 10f
+cw_ref ref 0 10f
+cw_dout dout 0 5f
+
+* threshold current from the supply
+ith vdd th 17u
+rth vdd th 1meg
+
+* a lone mixer load, whose thermal noise shows that the poly models make noise
+vpoly poly_src 0 dc 0 ac 0
+xpoly poly_src poly 0 sky130_fd_pr__res_high_po w=1.41 l=31.4
+cpoly poly 0 1f
 
 .control
 * held-state output density
 noise v(ifp,ifn) vacp lin 1 20e6 20e6 1
 setplot noise1
 let vn_out = 1e9*onoise_spectrum
-* the poly loads' own share, which must not be zero
-let load_share = 1e9*sqrt(onoise_r.xmix.xloadp.rbody_thermal^2 + onoise_r.xmix.xloadn.rbody_thermal^2)
 set vn_out_nv = $&vn_out
-set vn_loads_nv = $&load_share
+
+* The drawn core's devices are renumbered after extraction, so the poly check uses the
+* lone load: its density must be near sqrt(4kTR) for the 7.5 kohm of the mixer's load.
+noise v(poly) vpoly lin 1 20e6 20e6 1
+setplot noise2
+let vn_poly = 1e9*onoise_spectrum
+let vn_poly_expected = 1e9*sqrt(4*1.380649e-23*300*7.5e3)
+let poly_ratio = vn_poly/vn_poly_expected
+set vn_poly_nv = $&vn_poly
+set poly_ratio = $&poly_ratio
 
 * conversion gain with the lo switching, as in the mixer bench
 save v(rfp) v(rfn) v(ifp) v(ifn) v(amp)
@@ -67,9 +97,16 @@ meas tran rfs_int integ rfs from=100n to=250n
 let gain = sqrt(ifc_int^2 + ifs_int^2)/sqrt(rfc_int^2 + rfs_int^2)
 let vn_in = $vn_out_nv/gain
 
+* silent poly would make the estimate read low, so the figure is voided
+if $poly_ratio lt 0.5 or $poly_ratio gt 2
+  echo "error: the lone poly load gives $vn_poly_nv nV/rtHz, far from its thermal noise"
+  let vn_in = 1e3
+end
+
 echo "vn_in_nv = $&vn_in"
 echo "vn_out_nv = $vn_out_nv"
-echo "vn_loads_nv = $vn_loads_nv"
+echo "vn_poly_nv = $vn_poly_nv"
+echo "poly_ratio = $poly_ratio"
 echo "gain_used = $&gain"
 .endc
 

@@ -17,6 +17,7 @@ kw_rx burst 1011 at 2 Mb/s after 0.5 us without carrier
 * the AC-coupled chain takes about 0.6 us to lose at ss, which reads as a mark at 0.25 us.
 .param tpre = 1u
 .csparam tpre = {tpre}
+.csparam frf = {frf}
 
 * supply
 vsupply vsupply 0 {vdd}
@@ -54,16 +55,16 @@ rlon losn lon 50
 vclk clksrc 0 pulse(0 {vdd} {tpre+tbit/2-tclk_edge/2} {tclk_edge} {tclk_edge} {tbit/2-tclk_edge} {tbit})
 rclk clksrc clk 1k
 
-* threshold current, ten times the step, with its source resistance
-ith 0 ith 17u
-rith ith 0 1meg
+* threshold current from the supply, ten times the step, with its source resistance
+ith vdd ith 17u
+rith vdd ith 1meg
 
 .control
 * source amplitude for vin_pk at the pins
 op
 let target = v(amp)
 set target = $&target
-ac lin 1 {frf} {frf}
+ac lin 1 $&frf $&frf
 let emf = $target/mag(v(rfp) - v(rfn))
 alter vamp dc = $&emf
 set tpre_value = "$&tpre"
@@ -90,23 +91,32 @@ repeat 5
   let tq = tsample[index] + 20n
   let ts = tsample[index]
   let qlevel = -1
-  let slicein = -1
+  let slicein = 1e3
   meas tran qlevel find v(q) at=$&tq
   meas tran slicein find slice at=$&ts
-  if qlevel lt -0.5
-    let bit_errors = bit_errors + 1
-  end
   let bit = qlevel gt vdd_level/2
   let trecord = ts - tpre
   echo "sample at $&trecord s: $&bit"
   let decoded_word = 2*decoded_word + bit
-  if bit ne expected[index]
+
+  * a failed find keeps its start value and counts as an error
+  if qlevel lt -0.5
     let bit_errors = bit_errors + 1
+  else
+    if bit ne expected[index]
+      let bit_errors = bit_errors + 1
+    end
   end
-  let sign = 2*expected[index] - 1
-  let sample_margin = 1e3*sign*slicein
-  if sample_margin lt margin
-    let margin = sample_margin
+  if slicein gt 100
+    echo "error: no slicer input at $&trecord s"
+    let bit_errors = bit_errors + 1
+    let margin = -1e3
+  else
+    let sign = 2*expected[index] - 1
+    let sample_margin = 1e3*sign*slicein
+    if sample_margin lt margin
+      let margin = sample_margin
+    end
   end
   let index = index + 1
 end
