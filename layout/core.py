@@ -1,0 +1,687 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+BUILD = Path("build")
+GDS_DIR = BUILD / "gds"
+UNIT_DIR = BUILD / "units"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# kit layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+RPM = (86, 20)
+LVTN = (125, 44)
+HVTP = (78, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# implants and wells drawn across a row, so that no gap under their spacing rules opens between units
+ROW_COVERS = [NSDM, PSDM, LVTN, HVTP, NWELL, RPM]
+
+# rails and trunks
+RAIL_WIDTH = 0.4
+RAIL_PITCH = 0.7
+RAIL_CLEAR = 0.7  # from a row's outline to its first rail
+TRUNK_WIDTH = 0.6
+TRUNK_PITCH = 1.1
+PAD = 0.32  # met1 under a via1, 0.085 past the cut on every side
+
+# guard rings
+RING_TAP = 0.5
+RING_CLEAR = 1.0  # from rails and rows to the ring's tap
+RING_WELL = 0.6  # n-well past an n-tap ring
+
+# capacitors
+CAP_MET3 = 0.5  # bottom plate past the capm edge
+CAP_MET4 = 0.2  # top plate inside the capm edge
+CAP_CUT_PITCH = 1.0
+CAP_TAB = 2.0
+CAP_CLEAR = 1.6  # Magic wants 1.34 um from a capm edge to unrelated met3
+
+# placement
+MOS_GAP = 0.45
+RES_GAP = 0.6
+GROUP_GAP = 3.0  # between guard rings
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+def microns(a_box):
+    return a_box.left / 1000, a_box.bottom / 1000, a_box.right / 1000, a_box.top / 1000
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def shapes(self, layer):
+        return self.cell.shapes(self.layout.layer(*layer))
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.shapes(layer).insert(box(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        self.shapes(LABEL[layer]).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def via1(self, x, y):
+        self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.rect(MET1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.rect(MET2, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    def via2(self, x, y):
+        self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.rect(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3(self, x, y):
+        self.rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.rect(MET4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def place(self, unit, x, y):
+        self.cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(um(x), um(y))))
+
+
+# units from the kit's Magic generator
+
+# single fingers with no ring of their own, since every group has a guard ring
+MOS_OPTIONS = "nf 1 guard 0 topc 1 botc 0 full_metal 1"
+RES_OPTIONS = "guard 0"
+
+
+class Unit:
+    """A device from the kit's generator, moved to (0, 0), with its met1 pins: s, d and g, or b and t."""
+
+    def __init__(self, layout, name, path, kind):
+        source = db.Layout()
+        source.read(str(path))
+        top = source.cell(name)
+        self.cell = layout.create_cell(name)
+        self.cell.copy_tree(top)
+        self.cell.flatten(True)
+        outline = self.cell.bbox()
+        self.cell.transform(db.Trans(-outline.left, -outline.bottom))
+        self.width, self.height = outline.width() / 1000, outline.height() / 1000
+        self.kind = kind
+        metal = db.Region(self.cell.shapes(layout.layer(*MET1))).merged()
+        diffusion = db.Region(self.cell.shapes(layout.layer(*DIFF)))
+        pieces = [microns(polygon.bbox()) for polygon in metal.each()]
+        if kind == "mos":
+            over = [microns(polygon.bbox()) for polygon in metal.interacting(diffusion).each()]
+            self.pins = dict(zip(("s", "d"), sorted(over)))
+            self.pins["g"] = next(piece for piece in pieces if piece not in over)
+        else:
+            self.pins = dict(zip(("b", "t"), sorted(pieces, key=lambda piece: piece[1])))
+        self.layers = {layer for layer in ROW_COVERS if not self.cell.shapes(layout.layer(*layer)).is_empty()}
+
+    def upward(self, pin):
+        return pin in ("g", "t")
+
+
+class Tap:
+    """An n-tap strip as tall as a row, drawn here, with its met1 as the pin s that joins the rail below."""
+
+    def __init__(self, layout, name, height):
+        canvas = Canvas(layout, name)
+        bottom, top = 0.31, height - 0.5
+        canvas.rect(NWELL, 0.0, 0.0, 0.86, height)
+        canvas.rect(NSDM, 0.05, bottom - 0.13, 0.81, top + 0.13)
+        canvas.rect(TAP, 0.18, bottom, 0.68, top)
+        canvas.rect(LI, 0.26, bottom + 0.08, 0.6, top - 0.08)
+        canvas.rect(MET1, 0.26, bottom + 0.08, 0.6, top - 0.08)
+        for k in range(int((top - bottom - 1.0) / 0.5)):
+            y = bottom + 0.75 + 0.5 * k
+            canvas.rect(LICON, 0.345, y - 0.085, 0.515, y + 0.085)
+            canvas.rect(MCON, 0.345, y - 0.085, 0.515, y + 0.085)
+        self.cell = canvas.cell
+        self.width, self.height = 0.86, height
+        self.kind = "tap"
+        self.pins = {"s": (0.26, bottom + 0.08, 0.6, top - 0.08)}
+        self.layers = {NSDM, NWELL}
+
+    def upward(self, pin):
+        return False
+
+
+def generate(units):
+    UNIT_DIR.mkdir(parents=True, exist_ok=True)
+    for old in UNIT_DIR.glob("*.gds"):
+        old.unlink()
+    script = ["proc unit {name device parameters} {",
+              "    load $name -silent",
+              "    box 0 0 0 0",
+              "    eval magic::gencell sky130::$device ${name}_device $parameters",
+              "    select top cell",
+              "    gds write $name.gds",
+              "}"]
+    for name, (device, parameters) in units.items():
+        script.append(f"unit {name} {device} {{{parameters}}}")
+    script.append("quit -noprompt")
+    (UNIT_DIR / "units.tcl").write_text("\n".join(script) + "\n")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "units.tcl"],
+                         cwd=UNIT_DIR, capture_output=True, text=True)
+    (UNIT_DIR / "units.log").write_text(run.stdout + run.stderr)
+    missing = [name for name in units if not (UNIT_DIR / f"{name}.gds").exists()]
+    if run.returncode or missing:
+        sys.exit(f"magic failed to write the units {missing}; see {UNIT_DIR / 'units.log'}")
+
+
+def mos(device, width, length):
+    return device, f"w {width} l {length} {MOS_OPTIONS}"
+
+
+def resistor(width, length):
+    # the generator knows res_high_po only by the names that carry the width, and Magic extracts those names
+    device = "sky130_fd_pr__res_high_po_" + f"{width:.2f}".replace(".", "p")
+    return device, f"w {width} l {length} {RES_OPTIONS}"
+
+
+# rows, rails and rings
+
+class Row:
+    """Units side by side, bottoms aligned. Each entry is (unit, {pin: net}), or (unit, None) for a dummy."""
+
+    def __init__(self, entries, gap):
+        self.entries, self.gap = entries, gap
+        self.width = sum(unit.width for unit, _ in entries) + gap * (len(entries) - 1)
+        self.height = max(unit.height for unit, _ in entries)
+
+
+class Group:
+    """Rows stacked downwards in one guard ring, each with met2 rails above (gates, resistor tops) and below.
+
+    rails lists each row's nets above and below. A rail runs right through the ring to its net's trunk,
+    where the net has one. ring is "p" (substrate taps on VSS) or "n" (an n-well on VDD).
+    """
+
+    def __init__(self, name, rows, rails, dummy, ring):
+        self.name, self.rows, self.rails, self.dummy, self.ring = name, rows, rails, dummy, ring
+        self.tie = "VSS" if ring == "p" else "VDD"
+
+    def size(self):
+        inner = max(row.width for row in self.rows)
+        height = 0
+        for row, (above, below) in zip(self.rows, self.rails):
+            height += row.height + 3 * RAIL_CLEAR + RAIL_PITCH * (len(above) + len(below))
+        margin = RING_CLEAR + RING_TAP
+        return inner + 2 * margin, height + 2 * margin
+
+    def draw(self, canvas, x0, y0, trunks, taps):
+        width, height = self.size()
+        margin = RING_CLEAR + RING_TAP
+        ring = (x0, y0, x0 + width, y0 + height)
+        rails = []
+        y = y0 + height - margin
+        for row, (above, below) in zip(self.rows, self.rails):
+            top_rails = {net: y - RAIL_CLEAR / 2 - RAIL_PITCH * (len(above) - 1 - k) for k, net in enumerate(above)}
+            y -= RAIL_PITCH * len(above) + RAIL_CLEAR
+            y -= row.height
+            row_bottom = y
+            y -= RAIL_CLEAR
+            bottom_rails = {net: y - RAIL_PITCH * k - RAIL_CLEAR / 2 for k, net in enumerate(below)}
+            y -= RAIL_PITCH * len(below) + RAIL_CLEAR
+            x = x0 + margin + (width - 2 * margin - row.width) / 2
+            reached = {net: [] for net in [*above, *below]}
+
+            # units and their jumpers
+            for unit, nets in row.entries:
+                canvas.place(unit, x, row_bottom)
+                pins = {pin: (x + a, row_bottom + b, x + c, row_bottom + d) for pin, (a, b, c, d) in unit.pins.items()}
+                if nets is None:
+                    self.tie_dummy(canvas, unit, pins)
+                    nets = {"s": self.dummy} if unit.kind == "mos" else {"t": self.dummy}
+                for pin, net in nets.items():
+                    a, b, c, d = pins[pin]
+                    centre = (a + c) / 2
+                    if unit.upward(pin):
+                        rail_y = top_rails[net]
+                        canvas.rect(MET1, centre - 0.115, d - 0.1, centre + 0.115, rail_y)
+                    else:
+                        rail_y = bottom_rails[net]
+                        canvas.rect(MET1, centre - 0.115, b + 0.1, centre + 0.115, rail_y)
+                    canvas.via1(centre, rail_y)
+                    reached[net].append(centre)
+                x += unit.width + row.gap
+            self.cover(canvas, row, x0 + margin + (width - 2 * margin - row.width) / 2, row_bottom)
+            for net, rail_y in [*top_rails.items(), *bottom_rails.items()]:
+                rails.append((net, rail_y, reached[net]))
+
+        # rails out to the trunks
+        for net, rail_y, xs in rails:
+            left = min(xs, default=x0 + margin) - PAD / 2
+            right = trunks[net] + 0.2 if net in trunks else max(xs) + PAD / 2
+            canvas.rect(MET2, left, rail_y - RAIL_WIDTH / 2, right, rail_y + RAIL_WIDTH / 2)
+            if net in trunks:
+                canvas.via2(trunks[net], rail_y)
+                taps[net].append(rail_y)
+            if net == self.tie:
+                canvas.via1(ring[2] - RING_TAP / 2, rail_y)
+        self.draw_ring(canvas, *ring)
+
+    def tie_dummy(self, canvas, unit, pins):
+        # every pin onto the source or top end, which then joins the dummy's rail
+        if unit.kind == "mos":
+            s, d, g = pins["s"], pins["d"], pins["g"]
+            canvas.rect(MET1, s[0], s[3] - 0.1, min(max(s[2], g[0] + 0.1), d[0] - 0.14), g[3])
+            canvas.rect(MET1, s[0], s[1] - 0.4, d[2], s[1] + 0.1)
+        else:
+            b, t = pins["b"], pins["t"]
+            centre = (b[0] + b[2]) / 2
+            canvas.rect(MET1, centre - 0.115, b[1], centre + 0.115, t[3])
+
+    def cover(self, canvas, row, x, y):
+        shared = set.intersection(*(unit.layers for unit, _ in row.entries))
+        layout = canvas.layout
+        for layer in shared:
+            extent = db.Box()
+            at = x
+            for unit, _ in row.entries:
+                found = unit.cell.bbox_per_layer(layout.layer(*layer))
+                extent += found.moved(um(at), um(y))
+                at += unit.width + row.gap
+            canvas.shapes(layer).insert(extent)
+
+    def draw_ring(self, canvas, x1, y1, x2, y2):
+        t = RING_TAP
+        sides = [(x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)]
+        implant = PSDM if self.ring == "p" else NSDM
+        for a, b, c, d in sides:
+            canvas.rect(TAP, a, b, c, d)
+            canvas.rect(LI, a + 0.08, b + 0.08, c - 0.08, d - 0.08)
+            canvas.rect(MET1, a + 0.08, b + 0.08, c - 0.08, d - 0.08)
+        canvas.rect(implant, x1 - 0.13, y1 - 0.13, x2 + 0.13, y1 + t + 0.13)
+        canvas.rect(implant, x1 - 0.13, y2 - t - 0.13, x2 + 0.13, y2 + 0.13)
+        canvas.rect(implant, x1 - 0.13, y1 - 0.13, x1 + t + 0.13, y2 + 0.13)
+        canvas.rect(implant, x2 - t - 0.13, y1 - 0.13, x2 + 0.13, y2 + 0.13)
+        if self.ring == "n":
+            canvas.rect(NWELL, x1 - RING_WELL, y1 - RING_WELL, x2 + RING_WELL, y2 + RING_WELL)
+        for a, b, c, d in sides:
+            horizontal = c - a > d - b
+            length = (c - a) if horizontal else (d - b)
+            count = int((length - 1.0) / 0.5)
+            for k in range(count):
+                along = 0.5 + 0.25 + 0.5 * k
+                cx, cy = (a + along, (b + d) / 2) if horizontal else ((a + c) / 2, b + along)
+                canvas.rect(LICON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+                canvas.rect(MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+
+
+# capacitors
+
+class Mim:
+    def __init__(self, canvas, x, y, width, length):
+        self.canvas, self.x, self.y, self.width, self.length = canvas, x, y, width, length
+        canvas.rect(CAPM, x, y, x + width, y + length)
+        canvas.rect(MET3, x - CAP_MET3, y - CAP_MET3, x + width + CAP_MET3, y + length + CAP_MET3)
+        canvas.rect(MET4, x + CAP_MET4, y + CAP_MET4, x + width - CAP_MET4, y + length - CAP_MET4)
+
+        # via3 grid between capm and the top plate
+        margin = 0.5
+        count_x = int((width - 2 * margin - 0.2) / CAP_CUT_PITCH) + 1
+        count_y = int((length - 2 * margin - 0.2) / CAP_CUT_PITCH) + 1
+        start_x = x + (width - (count_x - 1) * CAP_CUT_PITCH) / 2
+        start_y = y + (length - (count_y - 1) * CAP_CUT_PITCH) / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                cx, cy = start_x + i * CAP_CUT_PITCH, start_y + j * CAP_CUT_PITCH
+                canvas.rect(VIA3, cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+
+    @property
+    def centre(self):
+        return self.x + self.width / 2, self.y + self.length / 2
+
+    def tab(self, side, reach, inset):
+        x, y, w, l = self.x, self.y, self.width, self.length
+        if side == "up":
+            return x + w / 2 - 0.6, y + l - inset, x + w / 2 + 0.6, y + l + reach
+        if side == "down":
+            return x + w / 2 - 0.6, y - reach, x + w / 2 + 0.6, y + inset
+        if side == "right":
+            return x + w - inset, y + l / 2 - 0.6, x + w + reach, y + l / 2 + 0.6
+        return x - reach, y + l / 2 - 0.6, x + inset, y + l / 2 + 0.6
+
+    def bottom(self, side):
+        a, b, c, d = self.tab(side, CAP_MET3 + CAP_TAB, 0.0)
+        self.canvas.rect(MET3, a, b, c, d)
+        return self.land(a, b, c, d, side, via3=False)
+
+    def top(self, side):
+        # the met3 landing must clear the bottom plate, so the met4 tab reaches past it
+        a, b, c, d = self.tab(side, CAP_MET4 + CAP_MET3 + CAP_CLEAR + 1.2, CAP_MET4 + 0.3)
+        self.canvas.rect(MET4, a, b, c, d)
+        return self.land(a, b, c, d, side, via3=True)
+
+    def land(self, a, b, c, d, side, via3):
+        x, y = {"up": ((a + c) / 2, d - 0.6), "down": ((a + c) / 2, b + 0.6),
+                "right": (c - 0.6, (b + d) / 2), "left": (a + 0.6, (b + d) / 2)}[side]
+        for dx in (-0.25, 0.25):
+            for dy in (-0.25, 0.25):
+                if via3:
+                    self.canvas.via3(x + dx, y + dy)
+                self.canvas.via2(x + dx, y + dy)
+        self.canvas.rect(MET2, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        self.canvas.rect(MET3, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        return x, y
+
+
+def wire(canvas, layer, points, width):
+    path = db.Path([db.Point(um(a), um(b)) for a, b in points], um(width), um(width / 2), um(width / 2))
+    canvas.shapes(layer).insert(path.polygon())
+
+
+# cell floorplan
+
+COLUMN_START = 8.0  # keeps a lane free under the column for the lower coupler's wire
+COUPLER_GAP = 3.0
+
+
+class Floorplan:
+    """Guard-ringed groups in a column from the bottom up, met3 trunks on their right, then the couplers."""
+
+    def __init__(self, layout, name, groups, trunk_nets):
+        self.canvas = Canvas(layout, name)
+        self.groups = groups
+        self.column = max(group.size()[0] for group in groups)
+        start = self.column + GROUP_GAP
+        self.trunks = {net: start + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
+        self.taps = {net: [] for net in trunk_nets}
+        y = COLUMN_START
+        for group in groups:
+            width, height = group.size()
+            group.draw(self.canvas, (self.column - width) / 2, y, self.trunks, self.taps)
+            y += height + GROUP_GAP
+        self.column_top = y - GROUP_GAP
+
+    def couplers(self, size, lower, upper):
+        """lower and upper are (top plate's port, bottom plate's trunk). The upper one's trunk must be
+        the last, because its bottom plate joins it on met3."""
+        canvas = self.canvas
+        last = max(self.trunks.values())
+        x = last + TRUNK_WIDTH / 2 + CAP_CLEAR + CAP_MET3 + 1.0
+        first = Mim(canvas, x, 0.0, size, size)
+        second = Mim(canvas, x, size + 2 * CAP_MET3 + COUPLER_GAP, size, size)
+
+        # lower plate under the last trunk on met2
+        lane = 2.0
+        a, b, c, d = first.tab("left", CAP_MET3 + CAP_TAB, 0.0)
+        canvas.rect(MET3, a, lane - 0.6, c, d)
+        canvas.rect(MET3, a, lane - 0.6, a + 1.2, lane + 0.6)
+        for dx in (-0.25, 0.25):
+            for dy in (-0.25, 0.25):
+                canvas.via2(a + 0.6 + dx, lane + dy)
+        canvas.rect(MET2, a + 0.1, lane - 0.5, a + 1.1, lane + 0.5)
+        wire(canvas, MET2, [(a + 0.6, lane), (self.trunks[lower[1]], lane)], 0.5)
+        canvas.via2(self.trunks[lower[1]], lane)
+        self.taps[lower[1]].append(lane)
+
+        # upper plate straight onto its trunk
+        mid = second.centre[1]
+        canvas.rect(MET3, self.trunks[upper[1]] - TRUNK_WIDTH / 2, mid - 0.6, second.x, mid + 0.6)
+        self.taps[upper[1]].append(mid)
+
+        canvas.label(MET4, lower[0], *first.centre)
+        canvas.label(MET4, upper[0], *second.centre)
+
+    def finish(self, ports):
+        for net, x in self.trunks.items():
+            ys = self.taps[net]
+            self.canvas.rect(MET3, x - TRUNK_WIDTH / 2, min(ys) - 0.4, x + TRUNK_WIDTH / 2, max(ys) + 0.4)
+        for net in ports:
+            self.canvas.label(MET3, net, self.trunks[net], max(self.taps[net]))
+        return self.canvas.cell
+
+
+def matched_resistors(unit, first, second):
+    """Two resistors of two halves in series, ABBA between dummies. Each is (end, other end, middle)."""
+    a_end, a_far, a_mid = first
+    b_end, b_far, b_mid = second
+    return Row([(unit, None),
+                (unit, {"t": a_end, "b": a_mid}), (unit, {"t": b_end, "b": b_mid}),
+                (unit, {"t": b_far, "b": b_mid}), (unit, {"t": a_far, "b": a_mid}),
+                (unit, None)], RES_GAP)
+
+
+def common_centroid(count):
+    order = []
+    for k in range(count):
+        order += ["A", "B"] if k % 2 == 0 else ["B", "A"]
+    return order
+
+
+# kw_mixer
+
+MIXER_UNITS = {
+    # gm finger, also the diode and dummies
+    "mixer_gm": mos("sky130_fd_pr__nfet_01v8_lvt", 16, 1),
+    # quad half switch
+    "mixer_switch": mos("sky130_fd_pr__nfet_01v8_lvt", 10, 0.15),
+    "mixer_load": resistor(1.41, 31.4 / 2),
+    "mixer_gate_bias": resistor(0.35, 39 / 2),
+}
+MIXER_GM_FINGERS = 9
+MIXER_COUPLER = 78.0
+MIXER_POLE_CAP = 8.0
+# CSP and CSN nearest the column with VSS between them, because the gain is most sensitive to their load
+MIXER_TRUNKS = ["CSP", "VSS", "CSN", "VDD", "IFP", "IFN", "LOP", "LON", "IBIAS", "GATEP", "GATEN"]
+MIXER_PORTS = ["VDD", "VSS", "LOP", "LON", "IFP", "IFN", "IBIAS"]
+
+
+def draw_mixer(layout, units):
+    gm, switch, load, bias = (units[name] for name in ("mixer_gm", "mixer_switch", "mixer_load", "mixer_gate_bias"))
+
+    # gate bias resistors
+    bias_group = Group("bias", [matched_resistors(bias, ("IBIAS", "GATEP", "bias_p"), ("IBIAS", "GATEN", "bias_n"))],
+                       [(["VSS", "IBIAS", "GATEP", "GATEN"], ["bias_p", "bias_n"])], dummy="VSS", ring="p")
+
+    # gm pair, interdigitated, rows crossed
+    side = {"A": {"d": "CSP", "g": "GATEP", "s": "VSS"}, "B": {"d": "CSN", "g": "GATEN", "s": "VSS"}}
+    diode = {"d": "IBIAS", "g": "IBIAS", "s": "VSS"}
+    upper = [(gm, side["AB"[k % 2]]) for k in range(MIXER_GM_FINGERS)]
+    lower = [(gm, side["BA"[k % 2]]) for k in range(MIXER_GM_FINGERS)]
+    gm_group = Group("gm", [Row([(gm, None), *upper, (gm, diode), (gm, None)], MOS_GAP),
+                            Row([(gm, None), *lower, (gm, None), (gm, None)], MOS_GAP)],
+                     [(["IBIAS", "GATEP", "GATEN"], ["VSS", "CSP", "CSN", "IBIAS"]),
+                      (["GATEN", "GATEP"], ["VSS", "CSN", "CSP"])],
+                     dummy="VSS", ring="p")
+
+    # switching quad, cross-quad
+    # the lower row takes its rails in the opposite order, so that every switch has one half on a near
+    # rail and one on a far rail of each of its nets, and the two LO phases see the same wiring
+    pp = {"d": "IFN", "g": "LOP", "s": "CSP"}
+    pn = {"d": "IFP", "g": "LON", "s": "CSP"}
+    np_ = {"d": "IFP", "g": "LOP", "s": "CSN"}
+    nn = {"d": "IFN", "g": "LON", "s": "CSN"}
+    quad_group = Group("quad", [Row([(switch, None), (switch, pp), (switch, pn), (switch, np_), (switch, nn), (switch, None)], MOS_GAP),
+                                Row([(switch, None), (switch, nn), (switch, np_), (switch, pn), (switch, pp), (switch, None)], MOS_GAP)],
+                       [(["LOP", "LON"], ["VSS", "CSP", "CSN", "IFP", "IFN"]),
+                        (["LON", "LOP"], ["VSS", "CSN", "CSP", "IFN", "IFP"])],
+                       dummy="VSS", ring="p")
+
+    # loads
+    load_group = Group("loads", [matched_resistors(load, ("VDD", "IFP", "load_p"), ("VDD", "IFN", "load_n"))],
+                       [(["VDD", "IFP", "IFN"], ["load_p", "load_n", "VSS"])], dummy="VDD", ring="p")
+
+    plan = Floorplan(layout, "kw_mixer", [bias_group, gm_group, quad_group, load_group], MIXER_TRUNKS)
+    plan.couplers(MIXER_COUPLER, ("RFP", "GATEP"), ("RFN", "GATEN"))
+
+    # output poles on one VSS plate
+    canvas, trunks = plan.canvas, plan.trunks
+    pole_y = plan.column_top + 4.0
+    pole_p = Mim(canvas, 2.0, pole_y, MIXER_POLE_CAP, MIXER_POLE_CAP)
+    pole_n = Mim(canvas, 2.0 + MIXER_POLE_CAP + 0.9, pole_y, MIXER_POLE_CAP, MIXER_POLE_CAP)
+    for net, (x, y) in (("IFP", pole_p.top("up")), ("IFN", pole_n.top("down")), ("VSS", pole_n.bottom("right"))):
+        wire(canvas, MET2, [(x, y), (trunks[net], y)], 0.5)
+        canvas.via2(trunks[net], y)
+        plan.taps[net].append(y)
+    return plan.finish(MIXER_PORTS)
+
+
+# kw_if1
+
+IF1_UNITS = {
+    # tail finger, also the diode and dummies
+    "if1_tail": mos("sky130_fd_pr__nfet_01v8", 4, 1),
+    "if1_pair": mos("sky130_fd_pr__nfet_01v8_lvt", 7, 1),
+    "if1_sink": mos("sky130_fd_pr__nfet_01v8", 2, 1),
+    "if1_replica": mos("sky130_fd_pr__nfet_01v8_lvt", 1, 1),
+    "if1_pmos": mos("sky130_fd_pr__pfet_01v8_lvt", 2, 1),
+    "if1_load": resistor(1.41, 64 / 2),
+    "if1_gate_bias": resistor(0.35, 69.5 / 2),
+    "if1_source": resistor(0.35, 87.5 / 2),
+}
+IF1_TAIL_FINGERS = 14
+IF1_PAIR_FINGERS = 2
+IF1_COUPLER = 27.4
+IF1_TRUNKS = ["VDD", "OUTP", "OUTN", "IBIAS", "tail", "pref", "cm", "rs", "VSS", "GATEP", "GATEN"]
+IF1_PORTS = ["VDD", "VSS", "OUTP", "OUTN", "IBIAS"]
+
+
+def draw_if1(layout, units):
+    tail, pair, sink, replica, pmos, load, bias, source = (units[name] for name in IF1_UNITS)
+
+    # gate bias and replica source resistors
+    bias_group = Group("bias", [matched_resistors(bias, ("cm", "GATEP", "bias_p"), ("cm", "GATEN", "bias_n")),
+                                Row([(source, None), (source, {"t": "rs", "b": "rs_mid"}),
+                                     (source, {"t": "VSS", "b": "rs_mid"}), (source, None)], RES_GAP)],
+                       [(["VSS", "cm", "GATEP", "GATEN"], ["bias_p", "bias_n"]), (["VSS", "rs"], ["rs_mid"])],
+                       dummy="VSS", ring="p")
+
+    # common-mode replica
+    pmos_group = Group("mirror", [Row([(pmos, None), (pmos, {"d": "pref", "g": "pref", "s": "VDD"}),
+                                       (pmos, {"d": "cm", "g": "pref", "s": "VDD"}), (pmos, None)], MOS_GAP)],
+                       [(["pref"], ["VDD", "pref", "cm"])], dummy="VDD", ring="n")
+    replica_group = Group("replica", [Row([(sink, None), (sink, {"d": "pref", "g": "IBIAS", "s": "VSS"}), (sink, None)], MOS_GAP),
+                                      Row([(replica, None), (replica, {"d": "cm", "g": "cm", "s": "rs"}), (replica, None)], MOS_GAP)],
+                          [(["IBIAS"], ["VSS", "pref"]), (["cm"], ["VSS", "cm", "rs"])], dummy="VSS", ring="p")
+
+    # tail and diode
+    upper_count = IF1_TAIL_FINGERS // 2 - 1 if IF1_TAIL_FINGERS % 2 == 0 else IF1_TAIL_FINGERS // 2
+    finger = {"d": "tail", "g": "IBIAS", "s": "VSS"}
+    upper = [(tail, finger)] * upper_count
+    upper[upper_count // 2:upper_count // 2] = [(tail, {"d": "IBIAS", "g": "IBIAS", "s": "VSS"})]
+    lower = [(tail, finger)] * (IF1_TAIL_FINGERS - upper_count)
+    tail_group = Group("tail", [Row([(tail, None), *upper, (tail, None)], MOS_GAP),
+                                Row([(tail, None), *lower, (tail, None)], MOS_GAP)],
+                       [(["IBIAS"], ["VSS", "tail", "IBIAS"]), (["IBIAS"], ["VSS", "tail"])], dummy="VSS", ring="p")
+
+    # input pair, common centroid
+    side = {"A": {"d": "OUTN", "g": "GATEP", "s": "tail"}, "B": {"d": "OUTP", "g": "GATEN", "s": "tail"}}
+    pair_group = Group("pair", [Row([(pair, None), *[(pair, side[k]) for k in common_centroid(IF1_PAIR_FINGERS)], (pair, None)], MOS_GAP)],
+                       [(["GATEP", "GATEN"], ["VSS", "tail", "OUTP", "OUTN"])], dummy="VSS", ring="p")
+
+    # loads
+    load_group = Group("loads", [matched_resistors(load, ("VDD", "OUTP", "load_p"), ("VDD", "OUTN", "load_n"))],
+                       [(["VDD", "OUTP", "OUTN"], ["load_p", "load_n", "VSS"])], dummy="VDD", ring="p")
+
+    plan = Floorplan(layout, "kw_if1", [bias_group, pmos_group, replica_group, tail_group, pair_group, load_group], IF1_TRUNKS)
+    plan.couplers(IF1_COUPLER, ("INP", "GATEP"), ("INN", "GATEN"))
+    return plan.finish(IF1_PORTS)
+
+
+# kw_bias
+
+BIAS_UNITS = {
+    # unit device, also the K devices, the start-up sink and the dummies
+    "bias_unit": mos("sky130_fd_pr__nfet_01v8_lvt", 2, 1),
+    "bias_cascode": mos("sky130_fd_pr__nfet_01v8_lvt", 8, 1),
+    "bias_kick": mos("sky130_fd_pr__nfet_01v8", 1, 1),
+    "bias_level": mos("sky130_fd_pr__nfet_01v8", 0.42, 8),
+    "bias_mirror": mos("sky130_fd_pr__pfet_01v8_lvt", 32, 8),
+    "bias_feed": mos("sky130_fd_pr__pfet_01v8_lvt", 4, 8),
+    "bias_pullup": mos("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20),
+    # R_B in one piece, since halves would add an end resistance to the bias current's only reference
+    "bias_resistor": resistor(1.41, 61),
+}
+BIAS_OUTPUTS = ["IB_MIX", "IB_IF1", "IB_IF2", "IB_DET", "IB_SLC"]
+BIAS_TRUNKS = ["VDD", *BIAS_OUTPUTS, "pbias", "nbias", "start", "ncas", "ndrn", "nsrc", "VSS"]
+BIAS_PORTS = ["VDD", "VSS", *BIAS_OUTPUTS, "nbias", "pbias"]
+
+
+def draw_bias(layout, units):
+    unit, cascode, kick, level, mirror, feed, pullup, resistor_unit = (units[name] for name in BIAS_UNITS)
+
+    # R_B
+    resistor_group = Group("resistor", [Row([(resistor_unit, None), (resistor_unit, {"t": "nsrc", "b": "VSS"}),
+                                             (resistor_unit, None)], RES_GAP)],
+                           [(["VSS", "nsrc"], ["VSS"])], dummy="VSS", ring="p")
+
+    # unit device centred among the four K devices, then the cascode and the start-up sink
+    k_side = {"d": "ndrn", "g": "nbias", "s": "nsrc"}
+    diode = {"d": "nbias", "g": "nbias", "s": "VSS"}
+    unit_group = Group("unit", [Row([(unit, None), (unit, k_side), (unit, k_side), (unit, diode),
+                                     (unit, k_side), (unit, k_side), (unit, None)], MOS_GAP),
+                                Row([(unit, None), (unit, {"d": "start", "g": "nbias", "s": "VSS"}),
+                                     (cascode, {"d": "pbias", "g": "ncas", "s": "ndrn"}), (unit, None)], MOS_GAP)],
+                       [(["nbias"], ["VSS", "nsrc", "ndrn", "nbias"]),
+                        (["nbias", "ncas"], ["VSS", "start", "pbias", "ndrn"])],
+                       dummy="VSS", ring="p")
+
+    # standard-Vt injector and cascode level diode
+    standard_group = Group("standard", [Row([(kick, None), (kick, {"d": "pbias", "g": "start", "s": "VSS"}),
+                                             (level, {"d": "ncas", "g": "ncas", "s": "VSS"}), (kick, None)], MOS_GAP)],
+                           [(["start", "ncas"], ["VSS", "pbias", "ncas"])], dummy="VSS", ring="p")
+
+    # mirror around its diode, then the cascode feed and the start-up pull-ups
+    def copy(net):
+        return mirror, {"d": net, "g": "pbias", "s": "VDD"}
+
+    # n-taps between pairs of devices, because the middle of a 32 um finger is more than 15 um from the ring (LU.3)
+    tap = (Tap(layout, "bias_tap", mirror.height), {"s": "VDD"})
+    mirror_row = Row([(mirror, None), copy("IB_SLC"), tap, copy("IB_IF2"), copy("IB_MIX"), tap, copy("pbias"),
+                      copy("nbias"), tap, copy("IB_IF1"), copy("IB_DET"), tap, (mirror, None)], MOS_GAP)
+    pullup_row = Row([(feed, None), (feed, {"d": "ncas", "g": "pbias", "s": "VDD"}),
+                      (pullup, {"d": "start", "g": "nbias", "s": "pu1"}),
+                      (pullup, {"d": "pu1", "g": "nbias", "s": "pu2"}),
+                      (pullup, {"d": "pu2", "g": "nbias", "s": "VDD"}), (feed, None)], MOS_GAP)
+    mirror_group = Group("mirror", [mirror_row, pullup_row],
+                         [(["pbias"], ["VDD", "pbias", "nbias", *BIAS_OUTPUTS]),
+                          (["pbias", "nbias"], ["VDD", "ncas", "start", "pu1", "pu2"])],
+                         dummy="VDD", ring="n")
+
+    plan = Floorplan(layout, "kw_bias", [resistor_group, unit_group, standard_group, mirror_group], BIAS_TRUNKS)
+    return plan.finish(BIAS_PORTS)
+
+
+def build(name, unit_table, draw):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    units = {unit: Unit(layout, unit, UNIT_DIR / f"{unit}.gds", "mos" if "fet" in device else "res")
+             for unit, (device, _) in unit_table.items()}
+    cell = draw(layout, units)
+    cell.write(str(GDS_DIR / f"{name}.gds"))
+
+
+def main():
+    GDS_DIR.mkdir(parents=True, exist_ok=True)
+    generate(MIXER_UNITS | IF1_UNITS | BIAS_UNITS)
+    build("kw_bias", BIAS_UNITS, draw_bias)
+    build("kw_mixer", MIXER_UNITS, draw_mixer)
+    build("kw_if1", IF1_UNITS, draw_if1)
+
+
+if __name__ == "__main__":
+    main()
