@@ -3,7 +3,7 @@ CONFIG := signoff/receiver.toml
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/signoff/receiver.sim
 
-.PHONY: all rx test oppoints bias-op slicer-op ifamp-op det-op rx-timing ifchain layout layout-png crossings clean
+.PHONY: all rx test oppoints bias-op slicer-op ifamp-op det-op rx-timing ifchain layout layout-png crossings powerup clean
 
 all: test
 
@@ -22,16 +22,8 @@ test: layout
 # operating points for the headroom and offset tables
 oppoints: bias-op slicer-op ifamp-op det-op
 
-bias-op slicer-op ifamp-op:
-	$(SIM) $(subst -,_,$@) --corner ss
-	$(SIM) $(subst -,_,$@) --corner ff --at vdd=1.4
-
-det-op:
-	$(SIM) det_op --corner tt
-	$(SIM) det_op --corner ss
-	$(SIM) det_op --corner ff
-	$(SIM) det_op --corner ss --at vdd=1.8
-	$(SIM) det_op --corner ff --at vdd=1.4
+bias-op slicer-op ifamp-op det-op:
+	$(SIM) $(subst -,_,$@) --corner tt,ss,ff --samples 0 --schematic
 
 # kw_if2 output at ss from 3 mV, which sets the detector bench's input
 ifchain:
@@ -63,6 +55,10 @@ crossings: layout
 	    $(CROSS) rx_burst --corner $$corner --at vin_pk=3e-3 --samples 0 \
 	        --out build/crossings/rx_$$corner || exit 1; \
 	done
+
+# time from a supply ramp until the IF stage currents and DET - REF settle, run once outside CI
+powerup: layout
+	$(CROSS) powerup --corner tt,ss,ff --samples 0 --out build/crossings/powerup
 
 clean:
 	rm -rf build

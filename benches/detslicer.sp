@@ -5,9 +5,9 @@ detector and slicer, keyed 20 MHz tone from kw_if2's Thevenin equivalent at the 
 * kw_if2 from 3 mV at the mixer input, benches/ifchain.sp at ss: open-circuit peak
 * differential amplitude (if_oc_pk_mv), differential output resistance (rout_kohm) and
 * output common mode (vout_cm), which keeps its drop below the supply at other corners
-.param vif_oc_pk = 437.5e-3
-.param rif_diff = 27e3
-.param vif_cm_ss = 1.1
+.param vif_oc_pk = 320.6e-3
+.param rif_diff = 28.8e3
+.param vif_cm_ss = 0.998
 .param vif_cm = {vif_cm_ss + vdd - 1.4}
 .param fif = 20e6
 
@@ -102,6 +102,21 @@ if out2_start gt half_supply
   echo "error: second slicer does not start low"
   let decision_ns = 1e3
 end
+* release after each mark, from the end of the envelope to the first slicer's output falling,
+* and what is left of the bit before its space sample
+let t_release_1 = 1
+let t_release_2 = 1
+meas tran t_release_1 when v(out)=$&half_supply fall=1 td=1.01u
+meas tran t_release_2 when v(out)=$&half_supply fall=1 td=2.01u
+let release_ns = 1e9*(t_release_1 - 1.01u)
+let slack_ns = 1e9*(1.25u - t_release_1)
+if t_release_2 - 2.01u gt t_release_1 - 1.01u
+  let release_ns = 1e9*(t_release_2 - 2.01u)
+  let slack_ns = 1e9*(2.25u - t_release_2)
+end
+set release_ns = "$&release_ns"
+set release_slack_ns = "$&slack_ns"
+
 set vin_pins_pk_mv = "$&vin_pins_pk_mv"
 set decision_ns = "$&decision_ns"
 set decision_rise_ns = "$&decision_rise_ns"
@@ -162,5 +177,7 @@ echo "det_overshoot_mv = $&det_overshoot_mv"
 echo "decision_ns = $decision_ns"
 echo "decision_rise_ns = $decision_rise_ns"
 echo "decision_fall_ns = $decision_fall_ns"
+echo "release_ns = $release_ns"
+echo "release_slack_ns = $release_slack_ns"
 .endc
 .end

@@ -50,6 +50,10 @@ let imirror1 = ratio_mirror1*i(vib1)
 let imirror2 = ratio_mirror2*i(vib2)
 let headroom1 = 1e3*(v(xamp.x1.tail) - @m.xamp.x1.xtail.msky130_fd_pr__nfet_01v8[vdsat])
 let headroom2 = 1e3*(v(xamp.x2.tail) - @m.xamp.x2.xtail.msky130_fd_pr__nfet_01v8[vdsat])
+let cascode1 = 1e3*(v(xamp.x1.src) - v(xamp.x1.tail) - @m.xamp.x1.xcascode.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let cascode2 = 1e3*(v(xamp.x2.src) - v(xamp.x2.tail) - @m.xamp.x2.xcascode.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let pairm1 = 1e3*((v(xamp.midp) + v(xamp.midn))/2 - v(xamp.x1.src) - @m.xamp.x1.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let pairm2 = 1e3*((v(outp) + v(outn))/2 - v(xamp.x2.src) - @m.xamp.x2.xinp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let ratio1 = ipair1/imirror1
 let ratio2 = ipair2/imirror2
 let vcm1 = v(xamp.x1.cm)
@@ -61,6 +65,8 @@ let ipair2_ua = 1e6*ipair2
 let ibias1_ua = 1e6*i(vib1)
 let ibias2_ua = 1e6*i(vib2)
 echo "if1_tail_margin_mv = $&headroom1"
+echo "if1_cascode_margin_mv = $&cascode1"
+echo "if1_pair_margin_mv = $&pairm1"
 echo "if1_pair_ratio = $&ratio1"
 echo "if1_pair_ua = $&ipair1_ua"
 echo "if1_bias_ua = $&ibias1_ua"
@@ -68,6 +74,8 @@ echo "if1_mirror_ratio = $&ratio_mirror1"
 echo "if1_vcm = $&vcm1"
 echo "if1_vout = $&vout1"
 echo "if2_tail_margin_mv = $&headroom2"
+echo "if2_cascode_margin_mv = $&cascode2"
+echo "if2_pair_margin_mv = $&pairm2"
 echo "if2_pair_ratio = $&ratio2"
 echo "if2_pair_ua = $&ipair2_ua"
 echo "if2_bias_ua = $&ibias2_ua"

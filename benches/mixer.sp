@@ -13,7 +13,7 @@ vimix vdd vdd_mix 0
 * and kw_if1 alone because the core's configuration lists only those cells.
 xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
 xdif2 ib_if2 ib_if2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdslc ib_slc ib_slc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_ib_mix ib_mix 0 30f
 cw_ib_if1 ib_if1 0 40f

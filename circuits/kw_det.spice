@@ -1,27 +1,58 @@
 .subckt kw_det VDD VSS INP INN ITH DET REF IBIAS
 
-* gate bias
-xmb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ 1.76 to 1, so each branch takes 20 uA at the higher drain voltage
-xrbp IBIAS GP VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ about 150k, so the 20 MHz input sees no load through the bias
-xrbn IBIAS GN VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* tail
+* The detector and replica pairs share one tail, so a common-mode move of all four gates
+* moves the common source with it and leaves both branch currents alone, in a mark as in
+* a space. The supply ripple that kw_if2's output carries onto GP, GN and MID cancels.
+xmb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit at 5 uA
+xmtail SRC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight units, 20 uA a branch
 
-* The replica gates sit at the midpoint of the detector gates, not on IBIAS. A mark
-* shifts the detector gate common mode through Cgd and the nonlinear Cgs, and that
-* shift takes about 1 us to leave the coupling caps, so the replica must follow it.
-xrmp GP MID VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ twice the bias resistors, so MID barely loads the gates
-xrmn GN MID VSS sky130_fd_pr__res_high_po w=0.35 l=300
+* gate bias
+xmsink PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 2.5 uA
+xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpm GB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmg GB GB GS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ a quarter of a pair device at a quarter of its current
+xrgs GS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.5 $ about 0.22 V for the tail's vdsat and margin
+xrbp GB GP VSS sky130_fd_pr__res_high_po w=0.35 l=602 $ 600k, so the 20 MHz input sees no load through the bias
+xrbn GB GN VSS sky130_fd_pr__res_high_po w=0.35 l=602
+
+* replica gate
+* MID carries the two replica gates and copies the network of each detector gate at twice
+* the scale: 4 pF from a copy of kw_if2's load and 300k to GB. It then follows the supply
+* ripple that kw_if2's output common mode carries onto GP and GN, and the links only carry
+* the slow common-mode shift that a mark makes. Every mV between MID and the gates shows
+* about five times on DET - REF.
+xrmp GP MID VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, a light load on the 20 MHz input
+xrmn GN MID VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xrbm GB MID VSS sky130_fd_pr__res_high_po w=0.35 l=301
+xrq1 VDD Q1 VSS sky130_fd_pr__res_high_po w=1.41 l=59.7 $ kw_if2's load
+xrq2 VDD Q2 VSS sky130_fd_pr__res_high_po w=1.41 l=59.7
+xcq1 Q1 MID sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcq2 Q2 MID sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Each copy node also carries a small capacitor for the pair's drain and overlap on kw_if2's
+* output. It was sized in the supply-ripple bench, where MID otherwise follows the ripple above
+* 3 MHz more closely than the detector gates do.
+xcqa Q1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
+xcqb Q2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * input coupling
 xccp INP GP sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, seven times the detector gate
 xccn INN GN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
+* isolated p-well
+* Both pairs sit in one p-well in deep n-well, tied to SRC, so the common source follows
+* the gates without body effect and the replica gate capacitance barely loads MID. The
+* kit's pw2dn diode model gives spurious current spikes in an ngspice transient, so the
+* junction's capacitance at its bias (about 800 um2 of well) stands in for it.
+cdnw SRC VDD 0.24p
+
 * detector pair
-xmdp DRD GP VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 60 um2 holds the pair offset near 3 mV at the output
-xmdn DRD GN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmdp DRD GP SRC SRC sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 60 um2 holds the pair offset near 3 mV at the output
+xmdn DRD GN SRC SRC sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * replica pair
-xmrp DRR MID VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmrn DRR MID VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmrp DRR MID SRC SRC sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmrn DRR MID SRC SRC sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * loads
 xrld VDD DRD VSS sky130_fd_pr__res_high_po w=2.85 l=130 $ 15k, wide for 0.2% matching

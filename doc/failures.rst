@@ -53,7 +53,58 @@ False mark after the LO started
 
 The first CI run decoded 37 of 40 mismatch draws at ss, 3 mV (rx_3mv_mismatch). Each of the three failures read the quiet sample at 0.25 us as a mark, with the slicer input 18 to 34 mV on the wrong side, and then decoded 1011 correctly. The rx_burst bench started its LO with the record, from an operating point with LOP low and LON high. In a copy of the CI deck for draw 37, run with no carrier, the mixer's differential output moved from -8.5 mV at that operating point to a mean of +11.2 mV once the LO switched, and the step overloaded the IF chain. DET - REF came back within 0.5 mV of its quiet value only about 0.6 us later, as the detector's input couplers discharged. A start from both LO phases high, tried first, decoded only 27 of 40 draws and was dropped. The bench now runs the LO for 1 us before the record starts, as the LO of a receiver in use runs before a burst arrives. The settling after the LO is switched on has no row, and was read from draw 37 alone.
 
+IF gain followed the corner
+---------------------------
+
+Biased from kw_bias and loaded by kw_det, the small-signal gain from the mixer input to kw_if2's output at 20 MHz and 1 mV was 40.5 dB at tt, 38.4 dB at ss and 41.5 dB at ff (ifchain, schematic), a spread of 3.2 dB. The two IF stages alone moved 2.4 dB, because their nfet_01v8 pairs at L 0.5 um and 0.78 uA/um did not copy kw_bias's lvt unit device (2/1 at 2.5 uA/um), so their gm did not follow 1/R_B. The pairs are now nfet_01v8_lvt of L 1 um at the unit's density (W 14 um, seven units a side) on 70 uA tails, later cascoded (see below). gm times RL of kw_if1 is then 6.77, 6.67 and 6.72 at tt, ss and ff, and the two stages give 27.2, 26.7 and 27.2 dB at 20 MHz (AC analysis of kw_ifamp into kw_det from kw_bias, schematic). The chain then reads 40.0 dB at tt, 38.6 dB at ss and 39.8 dB at ff, a spread of 1.3 dB. With the cascoded stages of the next section and the final kw_det it reads 40.3, 38.9 and 40.0 dB, a spread of 1.4 dB (ifchain, schematic).
+
+The rest is the mixer, 0.8 dB lower at ss than at tt. Its gm pair runs in weak inversion at 0.35 uA/um and has no tail, so its current follows its drain voltage, which the LO's high level sets. At ss and 1.8 V the mixer gives 12.76 dB against 12.89 dB at tt, and at tt and 1.4 V it gives 12.29 dB, so the deficit is the 1.4 V supply of the ss corner (mixer bench with kw_bias, schematic). Two resizings of the gm pair were simulated and dropped. With the pair at the unit's density (a 2/1 diode, W 24 um a side) the spread stayed at 0.78 dB and the gain fell by 2.7 dB at 30% more current. With diode fingers of 6 and 9 um (the pair nine of them) the spread was 0.79 and 0.83 dB. A pole capacitor a sixteenth the size moved the spread by 0.1 dB only.
+
+Detector reference followed the supply
+--------------------------------------
+
+The detector gates are AC-coupled from kw_if2's outputs, whose common mode follows VDD through the load resistors, while the replica gates followed the supply only through their 300 kohm links. With 20 mV of ripple on VDD and no carrier, DET - REF moved by 2.6 to 4.7 mV per mV between 100 kHz and 10 MHz (det_supply, schematic), against 0.1 mV/mV. The fix took four attempts:
+
+- Couplers from kw_if2's outputs onto the replica gates gave MID the same common mode, but loaded kw_if2's output with the series pair of couplers and cost the IF signal. Dropped.
+- Giving MID a copy of kw_if2's load network with separate tails left 1.33 mV/mV, because the ripple on the detector's common source reached the two pairs through different body and junction terms.
+- The detector and replica pairs now share one tail and sit in one isolated p-well tied to the common source, and MID is coupled through 2 pF from each of two copies of kw_if2's load. This gave 0.099, 0.126 and 0.085 mV/mV with no carrier and 0.154, 0.217 and 0.091 mV/mV with a 3 mV mark at tt, ss and ff. The mark step itself moved with the supply. With the mixer's load copies on a clean supply the mark figure at ss fell from 0.124 to 0.029 mV/mV, so the cause was kw_if1. Its input common mode follows VDD through the mixer's loads, and its tail, 100 mV above Vdsat at ss, passed that ripple to the tail current and so to gm. Filtering kw_if1's tail gate alone gave 0.115, and filtering the detector's tail gate made the mark figure worse (0.197 at 300 kHz, ss).
+- Both IF stages now have a cascoded tail with a filtered gate, and the cascode's gate is a filtered copy of the replica node. The pair's gates are lifted 0.3 V above it, because a lift of 0.2 V left the cascode 31 mV above Vdsat at ss. Each of MID's load copies also carries about 20 fF for the drain capacitance on kw_if2's output, without which MID followed ripple above 3 MHz more closely than the detector gates. The figure is now 0.061, 0.082 and 0.083 mV/mV at tt, ss and ff, each the worse of no carrier and a mark (det_supply, schematic).
+
+The isolated p-well's junction to deep n-well is a 0.24 pF capacitor from the common source to VDD in the schematic. The kit's pw2dn diode model gave spurious current spikes in ngspice transient runs of the detector, so its capacitance at the bias (about 800 um^2 of well) stands in for it.
+
+Slicer decision time
+--------------------
+
+After a 300 mV overload, the first slicer took 140 ns at ss to decide at 10 mV of overdrive, against 50 ns (detslicer, schematic). The overloaded side of the first stage sits at VDD, and the small difference current left 5 mV past the trip point had to charge the large capacitance of nodes A and B. The tail is now 20 uA, and the diode loads, cross-coupled pair and second-stage copies are short (L 0.75 um, W 6 and 7.5 um), which gives 32 ns at tt, 37 ns at ss and 25 ns at ff. The input pair keeps its 40 um^2 at W 20 um, L 2 um. The cost is in mismatch: over the 40 draws at ss the decision time runs from 24 to 503 ns, with 18 draws over 50 ns, against 107 to 200 ns for the old slicer. The offset sigma rose from 0.83 to 1.6 mV and the hysteresis sigma from 0.9 to 1.9 mV (16 draws). A clamp between A and B gained only 3 ns and was dropped.
+
+Core row held to the schematic
+------------------------------
+
+With kw_bias listed in signoff/core.toml with no layout, the mixer_gain row of the core stayed on the schematic, because the mixer bench holds kw_bias and signoff judges a row on the extracted netlist only when every cell of its bench is drawn. kw_bias is now drawn in layout/core.py with the other two cells.
+
+Layout rule and connectivity slips
+----------------------------------
+
+The first drawings of the core failed DRC or LVS in four places, each mended in layout/core.py:
+
+- The patch that ties a dummy's gate to its source on the L 0.15 um switches came within 0.05 um of the drain (met1.2). It is now kept 0.14 um from the drain.
+- The two mixer pole capacitors were meant to share a VSS bottom plate, but their met3 plates were 1.0 um apart, so LVS found one open. They are now placed 0.9 um apart, so the plates overlap.
+- A 2 x 2 via2 landing in the lower coupler's lane left 0.1 um notches between pads (met2.2). A solid 1 um met2 pad now covers the cuts.
+- In kw_bias, the middle of each 32 um PMOS finger was more than 15 um from the n-tap ring (LU.3, 28 errors in Magic). n-tap strips now stand between pairs of devices in the mirror row.
+
+Mixer gain lost in the wiring
+-----------------------------
+
+The extracted mixer gives about 1 dB less than its schematic (11.9 dB against 12.9 dB at tt, first signoff run of signoff/core.toml). Deleting groups of wiring capacitors from the extracted decks showed that the quad's common-source nodes csp and csn carry about 0.8 dB of it, with only about 150 fF, and the output nodes 0.24 dB. Placing VSS between the CSP and CSN trunks and moving them next to the devices recovered 0.15 dB (12.07 dB at tt). The rest sits in the fingers' own strips and the met2 rails to the quad, and was left. The resistors drawn in two halves each add one end resistance, which raises the mixer's loads by 3.7% and the kw_if1 loads by 1.9%.
+
+Noise bench on the extracted core
+---------------------------------
+
+The noise bench checked that poly resistors make noise by reading the share of the mixer's load devices by name. With the core extracted the devices are renumbered, so the figure failed to parse. The bench now runs a second noise analysis on a lone copy of the mixer's load, whose density must be within a factor of 2 of the thermal noise of 7.5 kohm, or the estimate is voided.
+
 Bench errors
 ------------
 
 Several decks failed before they measured anything: vectors read after a second analysis had replaced the plot, a save placed after .noise, the scalar onoise taken as a density, a test source with its phase reversed, a DC sweep of a latch that lost its state at every point (the trip points are now read from a slow transient triangle), vectors of rx_burst that were not saved before they were measured, and a comparison written with > in a let line, which ngspice reads as a redirection (the decks use gt and lt).
+
+The first benches of the blocks fed IBIAS from ideal 5 uA sources, while kw_bias gives 3.92 uA at ss and 6.80 uA at ff, 1.4 V, so every block figure held at 5 uA only. With kw_bias, the mixer's gain at ss is 12.06 dB, against 13.6 dB from the ideal source. The IF bench loaded kw_if2 with a copy of a detector input, and its loaded output was then used as an open-circuit source behind the detector. Every block bench now takes its bias from kw_bias and loads each block with its real next stage, and detslicer takes kw_if2's Thevenin equivalent from ifchain. rx_burst's calibration ran `ac lin 1 {frf} {frf}` inside .control, where braces are not expanded, and the threshold source was fed from ground, outside the measured supply.

@@ -143,13 +143,18 @@ class Unit:
 
 
 class Tap:
-    """An n-tap strip as tall as a row, drawn here, with its met1 as the pin s that joins the rail below."""
+    """A tap strip as tall as a row, drawn here, with its met1 as the pin s that joins the rail below.
 
-    def __init__(self, layout, name, height):
+    well is "n" for an n-tap in its own n-well, or "p" for a substrate tap.
+    """
+
+    def __init__(self, layout, name, height, well="n"):
         canvas = Canvas(layout, name)
         bottom, top = 0.31, height - 0.5
-        canvas.rect(NWELL, 0.0, 0.0, 0.86, height)
-        canvas.rect(NSDM, 0.05, bottom - 0.13, 0.81, top + 0.13)
+        implant = NSDM if well == "n" else PSDM
+        if well == "n":
+            canvas.rect(NWELL, 0.0, 0.0, 0.86, height)
+        canvas.rect(implant, 0.05, bottom - 0.13, 0.81, top + 0.13)
         canvas.rect(TAP, 0.18, bottom, 0.68, top)
         canvas.rect(LI, 0.26, bottom + 0.08, 0.6, top - 0.08)
         canvas.rect(MET1, 0.26, bottom + 0.08, 0.6, top - 0.08)
@@ -161,7 +166,7 @@ class Tap:
         self.width, self.height = 0.86, height
         self.kind = "tap"
         self.pins = {"s": (0.26, bottom + 0.08, 0.6, top - 0.08)}
-        self.layers = {NSDM, NWELL}
+        self.layers = {NSDM, NWELL} if well == "n" else {PSDM}
 
     def upward(self, pin):
         return False
@@ -203,10 +208,14 @@ def resistor(width, length):
 # rows, rails and rings
 
 class Row:
-    """Units side by side, bottoms aligned. Each entry is (unit, {pin: net}), or (unit, None) for a dummy."""
+    """Units side by side, bottoms aligned. Each entry is (unit, {pin: net}), or (unit, None) for a dummy.
 
-    def __init__(self, entries, gap):
-        self.entries, self.gap = entries, gap
+    In a chain, the resistors that are no dummies are joined in series by met1 straps, alternately at the
+    bottom and the top, so that only the two free ends need nets.
+    """
+
+    def __init__(self, entries, gap, chain=False):
+        self.entries, self.gap, self.chain = entries, gap, chain
         self.width = sum(unit.width for unit, _ in entries) + gap * (len(entries) - 1)
         self.height = max(unit.height for unit, _ in entries)
 
@@ -214,8 +223,8 @@ class Row:
 class Group:
     """Rows stacked downwards in one guard ring, each with met2 rails above (gates, resistor tops) and below.
 
-    rails lists each row's nets above and below. A rail runs right through the ring to its net's trunk,
-    where the net has one. ring is "p" (substrate taps on VSS) or "n" (an n-well on VDD).
+    rails lists each row's nets above and below. A rail runs through the ring to its net's trunk, where the
+    net has one, on the side that draw is given. ring is "p" (substrate taps on VSS) or "n" (an n-well on VDD).
     """
 
     def __init__(self, name, rows, rails, dummy, ring):
@@ -230,7 +239,7 @@ class Group:
         margin = RING_CLEAR + RING_TAP
         return inner + 2 * margin, height + 2 * margin
 
-    def draw(self, canvas, x0, y0, trunks, taps):
+    def draw(self, canvas, x0, y0, trunks, taps, side="right"):
         width, height = self.size()
         margin = RING_CLEAR + RING_TAP
         ring = (x0, y0, x0 + width, y0 + height)
@@ -246,6 +255,7 @@ class Group:
             y -= RAIL_PITCH * len(below) + RAIL_CLEAR
             x = x0 + margin + (width - 2 * margin - row.width) / 2
             reached = {net: [] for net in [*above, *below]}
+            chained = []
 
             # units and their jumpers
             for unit, nets in row.entries:
@@ -254,6 +264,8 @@ class Group:
                 if nets is None:
                     self.tie_dummy(canvas, unit, pins)
                     nets = {"s": self.dummy} if unit.kind == "mos" else {"t": self.dummy}
+                else:
+                    chained.append(pins)
                 for pin, net in nets.items():
                     a, b, c, d = pins[pin]
                     centre = (a + c) / 2
@@ -266,12 +278,20 @@ class Group:
                     canvas.via1(centre, rail_y)
                     reached[net].append(centre)
                 x += unit.width + row.gap
+            if row.chain:
+                self.strap(canvas, chained)
             self.cover(canvas, row, x0 + margin + (width - 2 * margin - row.width) / 2, row_bottom)
             for net, rail_y in [*top_rails.items(), *bottom_rails.items()]:
                 rails.append((net, rail_y, reached[net]))
 
         # rails out to the trunks
         for net, rail_y, xs in rails:
+            if side == "left" and net in trunks:
+                self.cross(canvas, net, rail_y, xs, ring, trunks[net])
+                taps[net].append(rail_y)
+                if net == self.tie:
+                    canvas.via1(ring[0] + RING_TAP / 2, rail_y)
+                continue
             left = min(xs, default=x0 + margin) - PAD / 2
             right = trunks[net] + 0.2 if net in trunks else max(xs) + PAD / 2
             canvas.rect(MET2, left, rail_y - RAIL_WIDTH / 2, right, rail_y + RAIL_WIDTH / 2)
@@ -281,6 +301,22 @@ class Group:
             if net == self.tie:
                 canvas.via1(ring[2] - RING_TAP / 2, rail_y)
         self.draw_ring(canvas, *ring)
+
+    def cross(self, canvas, net, rail_y, xs, ring, trunk):
+        # The rail rises to met4 outside the ring, because met2 between the trunks carries the other column's rails.
+        stack = ring[0] - 1.0
+        canvas.rect(MET2, stack - 0.2, rail_y - RAIL_WIDTH / 2, max(xs, default=ring[0]) + PAD / 2, rail_y + RAIL_WIDTH / 2)
+        canvas.via2(stack, rail_y)
+        canvas.via3(stack, rail_y)
+        canvas.rect(MET3, stack - 0.35, rail_y - 0.2, stack + 0.35, rail_y + 0.2)  # met3's minimum area
+        canvas.rect(MET4, trunk - 0.2, rail_y - RAIL_WIDTH / 2, stack + 0.2, rail_y + RAIL_WIDTH / 2)
+        canvas.via3(trunk, rail_y)
+
+    def strap(self, canvas, chained):
+        for k, (first, second) in enumerate(zip(chained, chained[1:])):
+            end = "b" if k % 2 == 0 else "t"
+            a, b, _, d = first[end]
+            canvas.rect(MET1, a, b, second[end][2], d)
 
     def tie_dummy(self, canvas, unit, pins):
         # every pin onto the source or top end, which then joins the dummy's rail
@@ -445,6 +481,15 @@ class Floorplan:
 
         canvas.label(MET4, lower[0], *first.centre)
         canvas.label(MET4, upper[0], *second.centre)
+        self.couplers_top = second.y + size + CAP_MET3
+
+    def beside(self, groups):
+        """Groups stacked upwards right of the trunks and above the couplers. Their rails cross to the trunks on met4."""
+        x = max(self.trunks.values()) + TRUNK_WIDTH / 2 + GROUP_GAP
+        y = self.couplers_top + GROUP_GAP
+        for group in groups:
+            group.draw(self.canvas, x, y, self.trunks, self.taps, side="left")
+            y += group.size()[1] + GROUP_GAP
 
     def finish(self, ports):
         for net, x in self.trunks.items():
@@ -542,56 +587,78 @@ def draw_mixer(layout, units):
 
 # kw_if1
 
+# the most 1 Mohm segments whose row is no wider than the gate capacitors
+IF1_FILTER_SEGMENTS = 20
 IF1_UNITS = {
     # tail finger, also the diode and dummies
     "if1_tail": mos("sky130_fd_pr__nfet_01v8", 4, 1),
+    # pair finger, also the cascode's
     "if1_pair": mos("sky130_fd_pr__nfet_01v8_lvt", 7, 1),
     "if1_sink": mos("sky130_fd_pr__nfet_01v8", 2, 1),
     "if1_replica": mos("sky130_fd_pr__nfet_01v8_lvt", 1, 1),
-    "if1_pmos": mos("sky130_fd_pr__pfet_01v8_lvt", 2, 1),
+    "if1_pmos": mos("sky130_fd_pr__pfet_01v8_lvt", 8, 4),
     "if1_load": resistor(1.41, 64 / 2),
     "if1_gate_bias": resistor(0.35, 69.5 / 2),
     "if1_source": resistor(0.35, 87.5 / 2),
+    "if1_lift": resistor(0.35, 130 / 2),
+    "if1_filter": resistor(0.35, 1000 / IF1_FILTER_SEGMENTS),
+    # gate capacitors, each in one piece
+    "if1_filter_cap": mos("sky130_fd_pr__nfet_01v8_lvt", 60, 20),
+    "if1_bypass": mos("sky130_fd_pr__nfet_01v8_lvt", 30, 20),
 }
 IF1_TAIL_FINGERS = 14
 IF1_PAIR_FINGERS = 2
+IF1_CASCODE_FINGERS = 4
 IF1_COUPLER = 27.4
-IF1_TRUNKS = ["VDD", "OUTP", "OUTN", "IBIAS", "tail", "pref", "cm", "rs", "VSS", "GATEP", "GATEN"]
+IF1_TRUNKS = ["VDD", "OUTP", "OUTN", "IBIAS", "TG", "tail", "src", "CG", "pref", "cm", "cmh", "rs", "VSS",
+              "GATEP", "GATEN"]
 IF1_PORTS = ["VDD", "VSS", "OUTP", "OUTN", "IBIAS"]
 
 
-def draw_if1(layout, units):
-    tail, pair, sink, replica, pmos, load, bias, source = (units[name] for name in IF1_UNITS)
+def chained_resistor(unit, start, end, count):
+    """count segments in series between dummies, from the first one's top to the last one's free end."""
+    nets = [{"t": start}, *[{}] * (count - 2), {"t" if count % 2 == 0 else "b": end}]
+    return Row([(unit, None), *[(unit, pins) for pins in nets], (unit, None)], RES_GAP, chain=True)
 
-    # gate bias and replica source resistors
-    bias_group = Group("bias", [matched_resistors(bias, ("cm", "GATEP", "bias_p"), ("cm", "GATEN", "bias_n")),
+
+def draw_if1(layout, units):
+    tail, pair, sink, replica, pmos, load, bias, source, lift, filter_resistor, filter_cap, bypass = (
+        units[name] for name in IF1_UNITS)
+
+    # gate bias, replica source and lift resistors
+    bias_group = Group("bias", [matched_resistors(bias, ("cmh", "GATEP", "bias_p"), ("cmh", "GATEN", "bias_n")),
                                 Row([(source, None), (source, {"t": "rs", "b": "rs_mid"}),
-                                     (source, {"t": "VSS", "b": "rs_mid"}), (source, None)], RES_GAP)],
-                       [(["VSS", "cm", "GATEP", "GATEN"], ["bias_p", "bias_n"]), (["VSS", "rs"], ["rs_mid"])],
+                                     (source, {"t": "VSS", "b": "rs_mid"}), (lift, {"t": "cmh", "b": "lift_mid"}),
+                                     (lift, {"t": "cm", "b": "lift_mid"}), (source, None)], RES_GAP)],
+                       [(["VSS", "cmh", "GATEP", "GATEN"], ["bias_p", "bias_n"]),
+                        (["VSS", "rs", "cmh", "cm"], ["rs_mid", "lift_mid"])],
                        dummy="VSS", ring="p")
 
     # common-mode replica
     pmos_group = Group("mirror", [Row([(pmos, None), (pmos, {"d": "pref", "g": "pref", "s": "VDD"}),
-                                       (pmos, {"d": "cm", "g": "pref", "s": "VDD"}), (pmos, None)], MOS_GAP)],
-                       [(["pref"], ["VDD", "pref", "cm"])], dummy="VDD", ring="n")
+                                       (pmos, {"d": "cmh", "g": "pref", "s": "VDD"}), (pmos, None)], MOS_GAP)],
+                       [(["pref"], ["VDD", "pref", "cmh"])], dummy="VDD", ring="n")
     replica_group = Group("replica", [Row([(sink, None), (sink, {"d": "pref", "g": "IBIAS", "s": "VSS"}), (sink, None)], MOS_GAP),
                                       Row([(replica, None), (replica, {"d": "cm", "g": "cm", "s": "rs"}), (replica, None)], MOS_GAP)],
                           [(["IBIAS"], ["VSS", "pref"]), (["cm"], ["VSS", "cm", "rs"])], dummy="VSS", ring="p")
 
     # tail and diode
     upper_count = IF1_TAIL_FINGERS // 2 - 1 if IF1_TAIL_FINGERS % 2 == 0 else IF1_TAIL_FINGERS // 2
-    finger = {"d": "tail", "g": "IBIAS", "s": "VSS"}
+    finger = {"d": "tail", "g": "TG", "s": "VSS"}
     upper = [(tail, finger)] * upper_count
     upper[upper_count // 2:upper_count // 2] = [(tail, {"d": "IBIAS", "g": "IBIAS", "s": "VSS"})]
     lower = [(tail, finger)] * (IF1_TAIL_FINGERS - upper_count)
     tail_group = Group("tail", [Row([(tail, None), *upper, (tail, None)], MOS_GAP),
                                 Row([(tail, None), *lower, (tail, None)], MOS_GAP)],
-                       [(["IBIAS"], ["VSS", "tail", "IBIAS"]), (["IBIAS"], ["VSS", "tail"])], dummy="VSS", ring="p")
+                       [(["TG", "IBIAS"], ["VSS", "tail", "IBIAS"]), (["TG"], ["VSS", "tail"])], dummy="VSS", ring="p")
 
-    # input pair, common centroid
-    side = {"A": {"d": "OUTN", "g": "GATEP", "s": "tail"}, "B": {"d": "OUTP", "g": "GATEN", "s": "tail"}}
-    pair_group = Group("pair", [Row([(pair, None), *[(pair, side[k]) for k in common_centroid(IF1_PAIR_FINGERS)], (pair, None)], MOS_GAP)],
-                       [(["GATEP", "GATEN"], ["VSS", "tail", "OUTP", "OUTN"])], dummy="VSS", ring="p")
+    # input pair, common centroid, over the cascode
+    side = {"A": {"d": "OUTN", "g": "GATEP", "s": "src"}, "B": {"d": "OUTP", "g": "GATEN", "s": "src"}}
+    cascode = [(pair, {"d": "src", "g": "CG", "s": "tail"})] * IF1_CASCODE_FINGERS
+    pair_group = Group("pair", [Row([(pair, None), *[(pair, side[k]) for k in common_centroid(IF1_PAIR_FINGERS)], (pair, None)], MOS_GAP),
+                                Row([(pair, None), *cascode, (pair, None)], MOS_GAP)],
+                       [(["GATEP", "GATEN"], ["VSS", "src", "OUTP", "OUTN"]), (["CG"], ["VSS", "tail", "src"])],
+                       dummy="VSS", ring="p")
 
     # loads
     load_group = Group("loads", [matched_resistors(load, ("VDD", "OUTP", "load_p"), ("VDD", "OUTN", "load_n"))],
@@ -599,6 +666,22 @@ def draw_if1(layout, units):
 
     plan = Floorplan(layout, "kw_if1", [bias_group, pmos_group, replica_group, tail_group, pair_group, load_group], IF1_TRUNKS)
     plan.couplers(IF1_COUPLER, ("INP", "GATEP"), ("INN", "GATEN"))
+
+    # gate capacitors
+    # a substrate tap between the capacitors, because their inner halves are more than 15 um from the ring (LU.2)
+    shorted = {"d": "VSS", "s": "VSS"}
+    filter_tap = (Tap(layout, "if1_filter_tap", filter_cap.height, well="p"), {"s": "VSS"})
+    bypass_tap = (Tap(layout, "if1_bypass_tap", bypass.height, well="p"), {"s": "VSS"})
+    cap_group = Group("capacitors", [Row([(filter_cap, {**shorted, "g": "TG"}), filter_tap, (filter_cap, {**shorted, "g": "CG"})], MOS_GAP),
+                                     Row([(bypass, {**shorted, "g": "cm"}), bypass_tap, (bypass, {**shorted, "g": "cmh"})], MOS_GAP)],
+                      [(["TG", "CG"], ["VSS"]), (["cm", "cmh"], ["VSS"])], dummy="VSS", ring="p")
+
+    # gate filter resistors
+    filter_group = Group("filters", [chained_resistor(filter_resistor, "IBIAS", "TG", IF1_FILTER_SEGMENTS),
+                                     chained_resistor(filter_resistor, "cm", "CG", IF1_FILTER_SEGMENTS)],
+                         [(["VSS", "IBIAS", "TG"], []), (["VSS", "cm", "CG"], [])], dummy="VSS", ring="p")
+
+    plan.beside([cap_group, filter_group])
     return plan.finish(IF1_PORTS)
 
 
