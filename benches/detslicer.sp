@@ -5,9 +5,9 @@ detector and slicer, keyed 20 MHz tone from kw_if2's Thevenin equivalent at the 
 * kw_if2 from 3 mV at the mixer input, benches/ifchain.sp at ss: open-circuit peak
 * differential amplitude (if_oc_pk_mv), differential output resistance (rout_kohm) and
 * output common mode (vout_cm), which keeps its drop below the supply at other corners
-.param vif_oc_pk = 320.6e-3
-.param rif_diff = 28.8e3
-.param vif_cm_ss = 0.998
+.param vif_oc_pk = 312.4e-3
+.param rif_diff = 33.0e3
+.param vif_cm_ss = 0.930
 .param vif_cm = {vif_cm_ss + vdd - 1.4}
 .param fif = 20e6
 

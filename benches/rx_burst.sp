@@ -128,7 +128,13 @@ let tmark = tpre + 0.6u
 let tmark_end = tpre + 0.95u
 meas tran slicer_mid find slice at=$&tmid
 meas tran isupply avg i(vsupply) from=$&tfrom to=$&tto
-meas tran vin_meas max vin from=$&tmark to=$&tmark_end
+* carrier amplitude at the pins over the first mark, by its Fourier component at frf, which
+* leaves out the LO kickback that a peak reading would include
+let vin_cos = vin*cos(2*pi*$&frf*time)
+let vin_sin = vin*sin(2*pi*$&frf*time)
+meas tran vin_cos_int integ vin_cos from=$&tmark to=$&tmark_end
+meas tran vin_sin_int integ vin_sin from=$&tmark to=$&tmark_end
+let vin_meas = 2*sqrt(vin_cos_int^2 + vin_sin_int^2)/(tmark_end - tmark)
 
 let decoded = bit_errors eq 0
 let supply_mw = -1e3*vdd_level*isupply

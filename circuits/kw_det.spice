@@ -13,20 +13,23 @@ xmpd PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xmpm GB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmg GB GB GS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ a quarter of a pair device at a quarter of its current
 xrgs GS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.5 $ about 0.22 V for the tail's vdsat and margin
-xrbp GB GP VSS sky130_fd_pr__res_high_po w=0.35 l=602 $ 600k, so the 20 MHz input sees no load through the bias
-xrbn GB GN VSS sky130_fd_pr__res_high_po w=0.35 l=602
+* 150k against the 2 pF couplers puts the input corner near 0.9 MHz. Supply ripple on kw_if2's
+* output common mode below that reaches the common source reduced, and with it the tail current
+* change that a mark splits unevenly. A lower value loads kw_if2 at 20 MHz and costs the 1 mV mark.
+xrbp GB GP VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ about 150k
+xrbn GB GN VSS sky130_fd_pr__res_high_po w=0.35 l=150
 
 * replica gate
 * MID carries the two replica gates and copies the network of each detector gate at twice
-* the scale: 4 pF from a copy of kw_if2's load and 300k to GB. It then follows the supply
+* the scale: 4 pF from a copy of kw_if2's load and 75k to GB. It then follows the supply
 * ripple that kw_if2's output common mode carries onto GP and GN, and the links only carry
 * the slow common-mode shift that a mark makes. Every mV between MID and the gates shows
 * about five times on DET - REF.
 xrmp GP MID VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 150k, a light load on the 20 MHz input
 xrmn GN MID VSS sky130_fd_pr__res_high_po w=0.35 l=150
-xrbm GB MID VSS sky130_fd_pr__res_high_po w=0.35 l=301
-xrq1 VDD Q1 VSS sky130_fd_pr__res_high_po w=1.41 l=59.7 $ kw_if2's load
-xrq2 VDD Q2 VSS sky130_fd_pr__res_high_po w=1.41 l=59.7
+xrbm GB MID VSS sky130_fd_pr__res_high_po w=0.35 l=75
+xrq1 VDD Q1 VSS sky130_fd_pr__res_high_po w=1.41 l=70 $ kw_if2's load
+xrq2 VDD Q2 VSS sky130_fd_pr__res_high_po w=1.41 l=70
 xcq1 Q1 MID sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcq2 Q2 MID sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Each copy node also carries a small capacitor for the pair's drain and overlap on kw_if2's

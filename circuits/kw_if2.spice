@@ -22,9 +22,9 @@ xinp OUTN GATEP src VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=4.06 as=4.0
 xinn OUTP GATEN src VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 
 * loads
-* about 14 kohm at 230 ohm/um, a little under kw_if1's, for the detector's larger input capacitance
-xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=59.7
-xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=59.7
+* about 16 kohm at 230 ohm/um, a little over kw_if1's, for the gain that the detector's input network takes
+xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=70
+xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=70
 
 * input coupling
 * 1.5 pF against 70 kohm keeps the corner under 1.6 MHz

@@ -86,6 +86,7 @@ The bias_op bench loads each output with its block's own bias device. "Hold" is 
      - 1.32%
      - 1.35%
 
+
 Below 1.4 V at ss with low passives the bias gives its largest current, because R_B is lowest there. The least Vds - Vdsat in kw_bias is that of the cascode xmc, 134 mV at that crossing.
 
 Mixer
@@ -128,6 +129,7 @@ The mixer bench prints the conversion gain at 20 MHz from 1 mV and the gain chan
      - 43.4 uA
      - 48.2 uA
      - 60.3 uA
+
 
 IF amplifier
 ------------
@@ -194,31 +196,32 @@ The ifamp_op bench runs kw_if1 and kw_if2 from a quiet kw_mixer with the LO held
      - 138 mV
      - 147 mV
    * - kw_if2 cascode Vds - Vdsat
-     - 163 mV
-     - 111 mV
-     - 206 mV
-     - 114 mV
-     - 157 mV
-     - 157 mV
-     - 176 mV
+     - 162 mV
+     - 110 mV
+     - 205 mV
+     - 113 mV
+     - 156 mV
+     - 156 mV
+     - 175 mV
    * - kw_if2 pair Vds - Vdsat
-     - 670 mV
-     - 487 mV
-     - 397 mV
-     - 368 mV
-     - 248 mV
-     - 585 mV
-     - 689 mV
+     - 592 mV
+     - 420 mV
+     - 302 mV
+     - 290 mV
+     - 168 mV
+     - 498 mV
+     - 614 mV
    * - kw_if2 output common mode
-     - 1.335 V
-     - 0.998 V
-     - 1.240 V
-     - 0.939 V
-     - 0.924 V
-     - 1.286 V
-     - 1.356 V
+     - 1.257 V
+     - 0.930 V
+     - 1.146 V
+     - 0.861 V
+     - 0.843 V
+     - 1.200 V
+     - 1.282 V
 
-The tail's margin is set by the replica's 88 kohm source resistor and the cascode's by the 130 kohm lift resistor, both carrying half the bias current, so both follow the constant-gm overdrive. The pair current sits 6 to 8% below 14 times the bias current because the tail's Vds is well below the diode's.
+
+The tail's margin is set by the replica's 88 kohm source resistor and the cascode's by the 130 kohm lift resistor, both carrying half the bias current, so both follow the constant-gm overdrive. The pair current sits 4 to 8% below 14 times the bias current because the tail's Vds is well below the diode's.
 
 Detector
 --------
@@ -268,6 +271,7 @@ The det_op bench runs kw_det with no input, loaded by kw_slicer, with 17 uA into
      - 286 mV
      - 277 mV
      - 272 mV
+
 
 The step follows R_D and stays between 21.5 and 30.7 mV over the seven runs.
 
@@ -335,4 +339,5 @@ The slicer_op bench reads the quiet level of DET from a quiet chain (kw_mixer to
      - -4.44 mV
      - -6.05 mV
      - -6.00 mV
+
 

@@ -443,8 +443,8 @@ class Floorplan:
         self.groups = groups
         self.column = max(group.size()[0] for group in groups)
         start = self.column + GROUP_GAP
-        self.trunks = {net: start + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
-        self.taps = {net: [] for net in trunk_nets}
+        self.trunks = {net: start + k * TRUNK_PITCH for k, net in enumerate(trunk_nets) if net}
+        self.taps = {net: [] for net in self.trunks}
         y = COLUMN_START
         for group in groups:
             width, height = group.size()
@@ -610,8 +610,11 @@ IF1_TAIL_FINGERS = 14
 IF1_PAIR_FINGERS = 2
 IF1_CASCODE_FINGERS = 4
 IF1_COUPLER = 27.4
+# The gate trunks stand three pitches clear of VSS and run over the same length. Beside VSS the
+# inner one took 11 fF more than the outer, and that imbalance turned the supply ripple on the
+# input common mode into a differential signal.
 IF1_TRUNKS = ["VDD", "OUTP", "OUTN", "IBIAS", "TG", "tail", "src", "CG", "pref", "cm", "cmh", "rs", "VSS",
-              "GATEP", "GATEN"]
+              None, None, "GATEP", "GATEN"]
 IF1_PORTS = ["VDD", "VSS", "OUTP", "OUTN", "IBIAS"]
 
 
@@ -682,6 +685,10 @@ def draw_if1(layout, units):
                          [(["VSS", "IBIAS", "TG"], []), (["VSS", "cm", "CG"], [])], dummy="VSS", ring="p")
 
     plan.beside([cap_group, filter_group])
+    # both gate trunks over the same length
+    ends = plan.taps["GATEP"] + plan.taps["GATEN"]
+    for net in ("GATEP", "GATEN"):
+        plan.taps[net] += [min(ends), max(ends)]
     return plan.finish(IF1_PORTS)
 
 
