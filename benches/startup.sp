@@ -91,8 +91,10 @@ if err[length(err)-1] <= 0.02
     let settle_us = left_us
   end
 end
+* An operating point outside the design current is a bias that did not start, so the row
+* gets the whole record as its figure and fails.
 if ib_op_ua < 2 or ib_op_ua > 12
-  echo "error: reference current $&ib_op_ua uA is outside 2 to 12 uA"
+  echo "the reference current, $&ib_op_ua uA, is outside 2 to 12 uA"
   let started = 0
   let settle_us = left_us
 end
