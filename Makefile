@@ -3,7 +3,7 @@ CONFIG := signoff/receiver.toml
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/signoff/receiver.sim
 
-.PHONY: all rx test oppoints bias-op slicer-op ifamp-op det-op rx-timing ifchain layout layout-png crossings powerup clean
+.PHONY: all rx test oppoints bias-op slicer-op ifamp-op det-op mixer-schematic op-tables rx-timing ifchain layout layout-png crossings powerup clean
 
 all: test
 
@@ -20,10 +20,17 @@ test: layout
 	@cat signoff/pending
 
 # operating points for the headroom and offset tables
-oppoints: bias-op slicer-op ifamp-op det-op
+oppoints: bias-op slicer-op ifamp-op det-op mixer-schematic
 
 bias-op slicer-op ifamp-op det-op:
 	$(SIM) $(subst -,_,$@) --corner tt,ss,ff --samples 0 --schematic
+
+mixer-schematic:
+	$(SIM) mixer --corner tt,ss,ff --samples 0 --schematic
+
+# tables of doc/operating_points.rst from the logs of oppoints and crossings
+op-tables:
+	for section in bias mixer if det slicer; do $${PYTHON_EXE:-python3} doc/op_tables.py $$section || exit 1; echo; done
 
 # kw_if2 output at ss from 3 mV, which sets the detector bench's input
 ifchain:

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The architecture had a design review before any design work, which worked concrete failing cases through it, and a second reading added the cases C1 and C2. Each row below gives the failing case, its severity, the fix taken into the design, and the run that covers it, with whether that run has been made on the schematic and what it gave.
+The architecture had a design review before any design work, which worked concrete failing cases through it (R1 to R10), and a second reading added C1 and C2. A review of the first circuit read its netlists, its benches and the waveforms of copies of the CI decks at the nominal draw, and a second reading worked through the benches by hand (F1 to F9). The changes that followed (the cascoded IF stages, the detector's shared tail and supply-following replica, the slicer's sizes, the drawn kw_bias and three rows of the project's own) were reviewed again from the specification and the changed plan alone, with numbers worked by hand and one short script (A1 to A8). Each row below gives the failing case, its severity, the fix taken into the design or the reason for none, and the run that covers it, with whether that run has been made and what it gave.
+
+Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README. Runs named "signoff sim" are single benches at the corners given, and "schematic" or "extracted core" says which netlist of kw_bias, kw_mixer and kw_if1 was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -16,37 +18,37 @@ The architecture had a design review before any design work, which worked concre
      - high
      - At ss, 1.4 V, 0 C with high passives, one 50 ns detector pole leaves 6 to 11 mV of a 3 mV mark at the following space sample, which is the whole space margin.
      - Two matched RC sections of about 20 ns on each of DET and REF, and a slicer decision time counted from a 300 mV overload.
-     - detslicer at ss prints DET - REF 50 ns before each space sample after a mark (det_ref_mv_1, det_ref_mv_2) over the 40 draws, and rx_burst prints the slicer input at 1.25 us (slicer_1250_mv). Run on the schematic. In the CI run detslicer resolved all 40 draws at ss, and DET - REF 50 ns before the space samples at 1.2 and 2.2 us was at least 26.9 mV, against at least 25.1 mV at the end of the quiet window, so a mark left no residue toward the threshold. The slicer's decision time from a 300 mV overload has not been measured.
+     - detslicer at ss prints DET - REF 50 ns before each space sample after a mark (det_ref_mv_1, det_ref_mv_2) over the 40 draws, and rx_burst prints the slicer input at 1.25 us (slicer_1250_mv). Run in CI on the schematic of kw_det and kw_slicer: detslicer resolved 40 of 40 draws at ss with a least margin of 23.2 mV (draw 7), and the residue 50 ns before the space samples stayed on the space side by at least 40ID. The decision time from a 300 mV overload is a row of its own (F3).
    * - R2
      - high
      - A threshold current fed straight into the replica load through the bench's 1 Mohm source resistance loses 1.1 to 1.5 uA of 1.67 uA, so the step follows VDD and corner.
      - ITH enters an NMOS diode in kw_det and is mirrored 10 to 1 into the replica load, so the bench drives about 17 uA and its shunt takes about 3%. ITH is present at the operating point.
-     - det_op prints DET - REF with no input at every corner and crossing (make det-op). Run on the schematic: DET - REF from 22.8 to 29.5 mV over tt, ss, ff, ss at 1.8 V and ff at 1.4 V, recorded in the operating-point tables.
+     - det_op prints DET - REF with no input at every corner and crossing (make det-op, make crossings). Run on the schematic: DET - REF from 21.5 to 30.7 mV over tt, ss, ff and the four crossings, recorded in doc/operating_points.rst.
    * - R3
      - high
      - A diode-connected pfet_01v8 needs 1.18 V at ss, 0 C, so slicer loads and the bias branch have no headroom at 1.4 V.
      - Every PMOS is pfet_01v8_lvt.
-     - bias_op and slicer_op print Vds - Vdsat at ss and at ff, 1.4 V, 70 C (make bias-op slicer-op), and startup runs the 100 us ramp at ss. Run on the schematic. The least Vds - Vdsat is 170 mV in kw_bias (xmn2, ss) and 173 mV in kw_slicer (xm2, ss) after the slicer loads were widened. startup with the 100 us ramp settles at once at every corner (CI).
+     - bias_op and slicer_op print Vds - Vdsat at every corner and crossing (make oppoints, make crossings), and startup runs the 100 us ramp. Run on the schematic: the least Vds - Vdsat is 134 mV in kw_bias (xmc, ss at 0 C and 1.4 V with low passives) and 149 mV in kw_slicer (xm2, same crossing). startup with the 100 us ramp settles at once at every corner (CI).
    * - R4
      - medium
      - The quad common source follows the LO high level, so a short gm pair loses 0.35 to 0.47 V of Vds and 0.8 to 2.5 dB of gain through DIBL.
      - gm pair of L 1 um or more with no tail, wide lvt quad, input coupling caps at least 8 times the gm pair's gate capacitance.
-     - mixer prints the gm-pair current and the quad common-source voltage at both LO levels beside droop_db, at every corner. Run on the schematic in CI: conversion gain 11.2 to 13.6 dB and droop at most 0.62 dB (ss). The extracted core has not been drawn.
+     - mixer prints the gm-pair current at both LO levels beside droop_db, at every corner. Run in CI on the extracted core: conversion gain 11.05 to 12.05 dB and droop at most 0.75 dB (ss). On the schematic the gain is 12.06 to 12.86 dB over tt, ss and ff and 12.00 to 12.81 dB over the crossings (make oppoints, make crossings).
    * - R5
      - medium
      - At ss, 1.4 V, 0 C an IF input common mode of 0.8 V leaves the tail 0.08 to 0.12 V, so the stage current follows the common mode.
      - The IF input common mode is a replica of the pair's Vgs plus the tail's Vdsat.
-     - ifamp_op prints tail Vds - Vdsat and the pair current against the mirror at ss and at ff, 1.4 V (make ifamp-op). Run on the schematic: tail margin 126 mV at ss and 111 mV at ff, 1.4 V, and pair current 0.974 and 0.953 of the mirror's.
+     - ifamp_op prints the Vds - Vdsat of each stage's tail, cascode and pair and the pair current against 14 times the bias current, at every corner and crossing (make oppoints, make crossings). Run on the schematic: the least tail margin is 97 mV (ss), the least cascode margin 111 mV (ss) and the pair current 0.922 to 0.960 of the mirror's.
    * - R6
      - medium
      - 44 rx_burst runs of 130,000 to 260,000 points take 12 to 24 minutes, so the whole run misses the 30 minute aim.
      - TMAX of 25 ps, few saved nodes, faults aimed at short benches only.
-     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: one rx_burst run at ss, 3 mV, run alone with its LO lead of 1 us, took 91.5 s in ngspice on one thread with 161,501 accepted points. The whole CI run took 8 min 8 s on 8 cores, recorded in the README.
+     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: @@CITIME.
    * - R7
      - low
      - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.
      - The power at ff is reported beside the row.
-     - rx_burst prints supply_mw at every corner it runs. Run on the schematic: supply_mw is 0.543 mW at tt (1 mV), 0.327 mW at ss and 0.764 mW at ff (3 mV), from signoff sim runs of rx_burst.
+     - rx_burst prints supply_mw at every corner it runs. Run in CI: 0.681 mW at tt with 1 mV, and 0.679, 0.403 and 0.913 mW at tt, ss and ff with 3 mV. It counts the 17 uA threshold source, which is fed from the supply.
    * - R8
      - low
      - A model without the detector poles and the slicer delay settles at once and shows margin where the transistors fail.
@@ -61,14 +63,99 @@ The architecture had a design review before any design work, which worked concre
      - low
      - Adding a root-2 image factor on top of referring through (2/pi) gm RL counts the image band twice.
      - No further factor is applied.
-     - noise prints the held-state output density, the conversion gain used and the result. Run on the schematic in CI: 10.98 nV/rtHz at tt, which meets the stretch limit of 12 nV/rtHz.
+     - noise prints the held-state output density, the conversion gain used and the result. Run in CI with the extracted core: 12.10 nV/rtHz at tt, which misses the stretch limit of 12 nV/rtHz. The row gates nothing.
    * - C1
      - high
      - A start-up circuit that never fires leaves the loop at zero current, which is already its final value when the ramp ends, so a settling time taken against the ramped run's own final value reads about 0 and passes.
      - startup takes its reference current from a separate operating-point run in the same deck, checks it against the design current, and prints the whole remaining time with started = 0 when the ramped current never reaches it. The planted fault startup_never_injects shows the row failing.
-     - startup at every corner with both ramps, and the fault run. Run in CI: settle_us is at most 2.78 us (ss, 1 us ramp), and the fault run shows bias_startup failing with the start-up device's drain moved.
+     - startup at every corner with both ramps, and the fault run. Run in CI: settle_us is at most 4.68 us (ss, 1 us ramp), and the fault run shows bias_startup failing with the start-up device's drain moved.
    * - C2
      - medium
      - The port table does not say whether addr[15] or addr[0] is the first bit on air, so a correlator and a transmitter can disagree while a bench written with the RTL passes.
      - addr[15] is the first bit received. The correlator's bench must check this with a fixed, asymmetric sequence typed out in time order (addr = 16'hB000 keyed as 1011 and then twelve spaces).
      - Not built yet: the rule is in the correlator's pending row.
+   * - F1
+     - high
+     - Block benches fed IBIAS from ideal 5 uA sources, while kw_bias gives 3.92 uA at ss and 6.80 uA at ff, 1.4 V. ifchain loaded kw_if2 with a copy of a detector input, and detslicer used the loaded 437.5 mV at ss as an open-circuit amplitude, so the detector's pins saw about 365 mV against 253.6 mV in rx_burst's own chain. The gain from the mixer input to kw_if2's output spread 3.1 dB over tt, ss and ff, because the IF pairs (nfet_01v8, L 0.5 um) did not follow the bias unit's current density.
+     - Every block bench takes its bias from kw_bias at its corner and is loaded by its real next stage. ifchain drives kw_det and prints the open-circuit amplitude, output resistance and common mode, which detslicer takes as kw_if2's Thevenin equivalent at ss (312.4 mV, 33.0 kohm, 0.930 V) and checks at its own pins. The IF pairs are nfet_01v8_lvt 14/1 at the unit's 2.5 uA/um. The spread was brought from 3.1 dB to 1.4 dB on the schematic and 1.7 dB with the extracted core, not under 1 dB, and the README states it beside the claim (attempts in doc/failures.rst).
+     - ifchain at tt, ss and ff (signoff sim): 40.84, 39.42 and 40.55 dB from the mixer input to kw_if2's output at 1 mV on the schematic, and 39.64, 37.93 and 39.17 dB with the extracted core, which gives 234.1 mV at the detector's pins at ss from 3 mV. detslicer at ss (signoff sim, extracted core in its second chain) reads 239.3 mV at the same pins, 2.2% more.
+   * - F2
+     - high
+     - kw_if2's output common mode follows VDD through its loads and reaches the detector gates through the 2 pF couplers, while the replica gates followed only through their 300 kohm links. In rx_burst at tt, 1 mV, 20 mV of ripple between 0.5 and 5 MHz moved DET - REF by 15 to 40 mV.
+     - The detector and replica pairs share one tail in an isolated p-well tied to the common source. The replica gate node MID is coupled from two copies of kw_if2's load, so it carries the ripple that the detector gates carry. Both IF stages have a cascoded tail with filtered gates, because the mark's step moved with the IF gain, which moved with the supply. The detector gates are biased through 150k, so ripple below 0.9 MHz reaches the common source reduced, and kw_if2's gate trunks in the drawn kw_if1 are balanced. The row det_supply_rejection (at most 0.1 mV/mV, every corner, no carrier and a 3 mV mark) is the project's own.
+     - det_supply in CI: 0.063, 0.083 and 0.088 mV/mV with a 3 mV mark and 0.042, 0.046 and 0.044 mV/mV with no carrier at tt, ss and ff, on the extracted core. The attempts are in doc/failures.rst, under the detector reference and the supply ripple with the extracted core.
+   * - F3
+     - medium
+     - The slicer's decision time from overload was never measured. At ss, 3 mV, DET - REF reached -269 mV in a mark, and DOUT fell 72 ns after DET crossed REF.
+     - The first slicer stage was resized for speed (20 uA tail, short loads). detslicer prints the decision time at 10 mV overdrive after a 300 mV overload of the opposite sign and the overshoot of DET - REF after each mark. The row slicer_decision (at most 50 ns, every corner) is the project's own.
+     - detslicer in CI: decision time 32.1, 36.9 and 25.4 ns at tt, ss and ff, and DET - REF settled back without overshoot, staying 0.2 to 0.4 mV on the mark's side of its quiet level. Over the 40 draws at ss it is within 50 ns in 20 draws and 50 to 127 ns in 14, and in 6 draws the slicer does not trip at 10 mV at all, because the draw's offset and hysteresis together exceed it. This spread is not a row.
+   * - F4
+     - medium
+     - rx_burst ran `ac lin 1 {frf} {frf}` inside .control, where braces are not expanded, so the calibration ran with default parameters after a warning.
+     - The frequency is passed in with .csparam.
+     - rx_burst at tt, 1 mV (signoff sim, extracted core): vin_meas_mv 1.000, read as the 400 MHz component over the first mark. At the two crossings run with 3 mV it read 2.999 mV.
+   * - F5
+     - medium
+     - startup and bias_loop loaded kw_bias with unit 2/1 lvt diodes instead of the blocks' own input devices, so the mirrors' drain voltages and the start-up differed from the receiver's.
+     - Both benches load kw_bias with the real blocks.
+     - startup and bias_loop in CI: settling at most 4.68 us (ss, 1 us ramp) and return ratio at most -4.62 dB (ff).
+   * - F6
+     - low
+     - The threshold source in rx_burst was fed from ground, outside the supply that supply_mw measures.
+     - ITH is drawn from the supply, so the power row counts it.
+     - CI figures are in R7.
+   * - F7
+     - medium
+     - With the LO started together with the record, 37 of 40 draws decoded at ss, 3 mV, because the mixer's offset steps when the LO starts and the AC-coupled chain took about 0.6 us to lose it. No row stated that precondition.
+     - The LO lead of 1 us stays. lo_start measures the time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, as the rows lo_start_settle (every corner) and lo_start_settle_mismatch (ss, 40 draws), each at most 1 us. The README's start-up section states it.
+     - lo_start in CI: 0 us at tt, ss and ff, where DET - REF stays within 1.2 mV of its final value, and at most 0.611 us over the 40 draws at ss (draw 12).
+   * - F8
+     - low
+     - ifamp_op added the 10 Mohm shunt's current to the reference with the wrong sign, so the pair-current ratios were about 3% optimistic.
+     - ifamp_op now reads each tail's drain current and compares it with 14 times the measured bias current. There is no shunt.
+     - ifamp_op at every corner and crossing (make oppoints, make crossings, schematic): 0.922 to 0.960, in doc/operating_points.rst.
+   * - F9
+     - medium
+     - In rx_burst a failed find of the slicer input on a space sample became a margin of +1000 mV and dropped out of margin_mv.
+     - A failed find is counted as a bit error, as a failed flip-flop read already was.
+     - The change is in the deck. No run since has had a failed find, so the path has not been exercised.
+   * - A1
+     - high
+     - At ff, 70 C, 1.4 V the IF pair's Vds was estimated at 0.03 to 0.07 V, because the gate bias (two I R drops) and the load drop grow together with the constant-gm current, and a 3 mV mark swings kw_if2's outputs by 0.15 V.
+     - None. The simulated margins are larger than the estimate.
+     - ifamp_op at ff, 70 C, 1.4 V, high passives (make crossings, schematic): pair Vds - Vdsat 215 mV in kw_if1 and 168 mV in kw_if2 at rest. rx_burst at 3 mV at that crossing (make crossings, extracted core) decoded 1011 with a least margin of 29.0 mV. The pair's margin during a mark is not printed.
+   * - A2
+     - high
+     - The slicer's hysteresis was estimated at about 15 mV a side from the cross-coupled ratio of 1.25 and the pair's gm/Id, which would leave a negative space margin over mismatch at ss.
+     - None. The simulated trip points are near the 5 mV budget.
+     - slicer_op (make oppoints, make crossings, schematic): trip points +5.94/-5.95 mV at tt, +5.10/-5.09 mV at ss, +5.39/-5.40 mV at ff, and from 4.45 to 6.25 mV over the crossings. The hysteresis over mismatch was last measured on 16 draws (sigma 1.9 mV, doc/failures.rst).
+   * - A3
+     - medium
+     - slicer_decision measures a 10 mV step after a 300 mV overload, but after a real mark DET - REF decays through two RC sections toward the space margin, so the slicer may decide later than the row shows.
+     - detslicer also prints the release time, from the end of each mark's envelope to the first slicer's output falling, and the time left before the space sample. No row.
+     - detslicer (signoff sim, extracted core in the second chain): release 87, 101 and 73 ns at tt, ss and ff, leaving 153, 139 and 167 ns before the space sample. In CI over the 40 draws at ss: the release is at most 115 ns (draw 27), which leaves at least 125 ns before the space sample.
+   * - A4
+     - medium
+     - kw_det's tail current follows the supply through the bias mirror, and in a mark most of it flows in the detector branch, so its ripple reaches DET - REF.
+     - None. Filtering the detector's tail gate was simulated and made the mark figure worse (0.197 mV/mV at 300 kHz, ss), because the detector's tail ripple partly cancels the IF gain's.
+     - det_supply with a mark at every corner, in CI (F2).
+   * - A5
+     - low
+     - det_supply's 3 mV mark drives the detector past cut-off, so it is less sensitive than a 1 mV mark, and without mismatch every differential path is zero.
+     - A 1 mV mark was run once. Mismatch was not run.
+     - det_supply with the mark at a third of its current (1 mV at the mixer input), signoff sim with the extracted core: 0.029, 0.026 and 0.037 mV/mV at tt, ss and ff. No mismatch draw of det_supply has been run.
+   * - A6
+     - medium
+     - The CPU time was estimated at 45 to 70 minutes, with rx_burst's 1 us LO lead, lo_start's 43 runs and det_supply's 36 runs missing from the budget.
+     - None before measuring.
+     - CI: @@CITIME.
+   * - A7
+     - low
+     - kw_if2's output pole with the detector's gates behind 2 pF sits at 29 to 41 MHz, not 60 to 100 MHz, and the detslicer source has no capacitance, so the detector's pins see about 0.5 dB more there than in kw_rx.
+     - None. The chain's gain is measured with kw_det attached, and the detslicer source was checked at the pins.
+     - ifchain and detslicer at ss (F1): 234.1 mV in the chain and 239.3 mV in detslicer, 0.19 dB apart.
+   * - A8
+     - low
+     - The power budget left out the detector's and the IF stages' reference legs and the threshold source, and the IF tails' 10 us gate filters make the chain's power-up about 50 us, which bias_startup does not cover.
+     - The power is measured with every leg and the threshold source. The chain's power-up is measured outside CI and stated in the README.
+     - rx_burst (R7). make powerup (powerup bench, extracted core): the IF stage currents are within 2% of their final values 54.6, 62.6 and 48.1 us after a 1 us supply ramp at tt, ss and ff, and DET - REF is within 2 mV of its final value after 44.2, 50.6 and 39.4 us.

@@ -56,7 +56,7 @@ The first CI run decoded 37 of 40 mismatch draws at ss, 3 mV (rx_3mv_mismatch). 
 IF gain followed the corner
 ---------------------------
 
-Biased from kw_bias and loaded by kw_det, the small-signal gain from the mixer input to kw_if2's output at 20 MHz and 1 mV was 40.5 dB at tt, 38.4 dB at ss and 41.5 dB at ff (ifchain, schematic), a spread of 3.2 dB. The two IF stages alone moved 2.4 dB, because their nfet_01v8 pairs at L 0.5 um and 0.78 uA/um did not copy kw_bias's lvt unit device (2/1 at 2.5 uA/um), so their gm did not follow 1/R_B. The pairs are now nfet_01v8_lvt of L 1 um at the unit's density (W 14 um, seven units a side) on 70 uA tails, later cascoded (see below). gm times RL of kw_if1 is then 6.77, 6.67 and 6.72 at tt, ss and ff, and the two stages give 27.2, 26.7 and 27.2 dB at 20 MHz (AC analysis of kw_ifamp into kw_det from kw_bias, schematic). The chain then reads 40.0 dB at tt, 38.6 dB at ss and 39.8 dB at ff, a spread of 1.3 dB. With the cascoded stages of the next section and the final kw_det it reads 40.3, 38.9 and 40.0 dB, a spread of 1.4 dB (ifchain, schematic).
+Biased from kw_bias and loaded by kw_det, the small-signal gain from the mixer input to kw_if2's output at 20 MHz and 1 mV was 40.5 dB at tt, 38.4 dB at ss and 41.5 dB at ff (ifchain, schematic), a spread of 3.2 dB. The two IF stages alone moved 2.4 dB, because their nfet_01v8 pairs at L 0.5 um and 0.78 uA/um did not copy kw_bias's lvt unit device (2/1 at 2.5 uA/um), so their gm did not follow 1/R_B. The pairs are now nfet_01v8_lvt of L 1 um at the unit's density (W 14 um, seven units a side) on 70 uA tails, later cascoded (see below). gm times RL of kw_if1 is then 6.77, 6.67 and 6.72 at tt, ss and ff, and the two stages give 27.2, 26.7 and 27.2 dB at 20 MHz (AC analysis of kw_ifamp into kw_det from kw_bias, schematic). The chain then reads 40.0 dB at tt, 38.6 dB at ss and 39.8 dB at ff, a spread of 1.3 dB. With the cascoded stages of the next section, kw_if2's 16 kohm loads and the final kw_det it reads 40.8, 39.4 and 40.6 dB on the schematic, a spread of 1.4 dB, and 39.6, 37.9 and 39.2 dB with the extracted core, a spread of 1.7 dB (ifchain). The extracted mixer carries most of the difference (mixer_gain 12.06, 11.06 and 11.73 dB in CI).
 
 The rest is the mixer, 0.8 dB lower at ss than at tt. Its gm pair runs in weak inversion at 0.35 uA/um and has no tail, so its current follows its drain voltage, which the LO's high level sets. At ss and 1.8 V the mixer gives 12.76 dB against 12.89 dB at tt, and at tt and 1.4 V it gives 12.29 dB, so the deficit is the 1.4 V supply of the ss corner (mixer bench with kw_bias, schematic). Two resizings of the gm pair were simulated and dropped. With the pair at the unit's density (a 2/1 diode, W 24 um a side) the spread stayed at 0.78 dB and the gain fell by 2.7 dB at 30% more current. With diode fingers of 6 and 9 um (the pair nine of them) the spread was 0.79 and 0.83 dB. A pole capacitor a sixteenth the size moved the spread by 0.1 dB only.
 
@@ -75,7 +75,7 @@ The isolated p-well's junction to deep n-well is a 0.24 pF capacitor from the co
 Slicer decision time
 --------------------
 
-After a 300 mV overload, the first slicer took 140 ns at ss to decide at 10 mV of overdrive, against 50 ns (detslicer, schematic). The overloaded side of the first stage sits at VDD, and the small difference current left 5 mV past the trip point had to charge the large capacitance of nodes A and B. The tail is now 20 uA, and the diode loads, cross-coupled pair and second-stage copies are short (L 0.75 um, W 6 and 7.5 um), which gives 32 ns at tt, 37 ns at ss and 25 ns at ff. The input pair keeps its 40 um^2 at W 20 um, L 2 um. The cost is in mismatch: over the 40 draws at ss the decision time runs from 24 to 503 ns, with 18 draws over 50 ns, against 107 to 200 ns for the old slicer. The offset sigma rose from 0.83 to 1.6 mV and the hysteresis sigma from 0.9 to 1.9 mV (16 draws). A clamp between A and B gained only 3 ns and was dropped.
+After a 300 mV overload, the first slicer took 140 ns at ss to decide at 10 mV of overdrive, against 50 ns (detslicer, schematic). The overloaded side of the first stage sits at VDD, and the small difference current left 5 mV past the trip point had to charge the large capacitance of nodes A and B. The tail is now 20 uA, and the diode loads, cross-coupled pair and second-stage copies are short (L 0.75 um, W 6 and 7.5 um), which gives 32 ns at tt, 37 ns at ss and 25 ns at ff. The input pair keeps its 40 um^2 at W 20 um, L 2 um. The cost is in mismatch. Over the 40 draws at ss (CI, detslicer) the decision time is within 50 ns in 20 draws and 50 to 127 ns in 14, and in 6 draws the slicer does not trip at 10 mV at all because the draw's offset and hysteresis exceed it, against 107 to 200 ns in every draw for the old slicer. The offset sigma rose from 0.83 to 1.6 mV and the hysteresis sigma from 0.9 to 1.9 mV (16 draws). A clamp between A and B gained only 3 ns and was dropped.
 
 Core row held to the schematic
 ------------------------------
@@ -101,6 +101,30 @@ Noise bench on the extracted core
 ---------------------------------
 
 The noise bench checked that poly resistors make noise by reading the share of the mixer's load devices by name. With the core extracted the devices are renumbered, so the figure failed to parse. The bench now runs a second noise analysis on a lone copy of the mixer's load, whose density must be within a factor of 2 of the thermal noise of 7.5 kohm, or the estimate is voided.
+
+Gate trunks out of balance in kw_if1
+------------------------------------
+
+In the first CI run with the cascoded kw_if1 drawn, det_supply read 0.097 mV/mV with a mark at 10 MHz at tt, against 0.024 mV/mV with kw_if1's schematic in the same deck. Deleting groups of extracted capacitors from copies of that deck placed the cause on the gate nodes. The GATEP trunk ran beside the VSS trunk and carried 38.2 fF to VSS against 27.5 fF on GATEN, so the supply ripple on the input common mode, which passes the couplers above 1.5 MHz, reached the pair as a differential signal. At 10 MHz, half the IF, that signal beats with the carrier onto the detector's output. The gate trunks now stand three pitches clear of VSS and run over the same length, which gives 30.2 and 28.7 fF, and the figure at 10 MHz fell to 0.028 mV/mV.
+
+Supply ripple with the extracted core
+-------------------------------------
+
+With the extracted core the mark figure of det_supply at ss rose to 0.100 mV/mV at 300 kHz, at the limit (signoff sim, 600 kohm detector gate bias). Three changes were simulated:
+
+- Biasing the detector gates through 60k instead of 600k raised their coupling corner to 1.6 MHz and cut the common-mode ripple on the detector's common source, which a mark splits unevenly through the tail's output conductance. The worst figure fell to 0.058 mV/mV, but kw_if2 then drove a heavier load at 20 MHz and the 1 mV burst at tt failed with 3 bit errors.
+- A longer detector tail (L from 4 to 16 um at the same W/L) moved the figure between 0.043 and 0.164 mV/mV at ss with no trend, following the model's length bins, and was dropped.
+- The detector gates are now biased through 150k (input corner near 0.9 MHz), and kw_if2's loads were raised from 14 to 16 kohm to win back the gain. The worst figure is 0.088 mV/mV (ff, mark) and the 1 mV burst at tt keeps 13.2 mV of margin, against 8.9 mV in the CI run before these changes (signoff sim, extracted core).
+
+Burst level read from its peak
+------------------------------
+
+rx_burst printed vin_meas_mv as the peak of the differential input over the first mark. With the extracted mixer it read 1.126 mV for a 1 mV burst, because the peak includes the LO's kickback through the quad and the gm pair. The level itself was right, since the source is set from an AC analysis at 400 MHz. The deck now reads the 400 MHz component over the mark, which gives 1.000 mV at tt.
+
+Start-up fault hidden by the drawn bias
+---------------------------------------
+
+Once kw_bias was drawn, every bench of signoff/receiver.toml simulated its extracted netlist, and the planted fault startup_never_injects, which patched only circuits/kw_bias.spice, no longer changed what was simulated. The faults check failed in CI because bias_startup still passed. The patch now moves the start-up device's drain in layout/core.py as well, and the fault rebuilds the layout before its run.
 
 Bench errors
 ------------

@@ -1,7 +1,7 @@
 Operating points
 ================
 
-These tables hold the headroom and offset checks that are not CI rows. Every figure comes from the schematic with the kit's models, run on the design as committed with these tables. The first three columns are the CI corners, tt (1.8 V, 27 C), ss (1.4 V, 0 C, high resistors and capacitors) and ff (1.8 V, 70 C, low resistors and capacitors), from ``make oppoints``. The other four are the crossings that the specification's ranges allow, from ``make crossings``, which runs each block's operating-point bench and the mixer bench with ``--schematic`` through benches/crossings.toml.
+These tables hold the headroom and offset checks that are not CI rows. Every figure comes from the schematic with the kit's models, run on the design as committed with these tables. The first three columns are the CI corners, tt (1.8 V, 27 C), ss (1.4 V, 0 C, high resistors and capacitors) and ff (1.8 V, 70 C, low resistors and capacitors), from ``make oppoints``. The other four are the crossings that the specification's ranges allow, from ``make crossings``, which runs each block's operating-point bench and the mixer bench with ``--schematic`` through benches/crossings.toml. The tables are printed by doc/op_tables.py from the logs of those runs (``make op-tables``).
 
 Every block bench takes its bias from kw_bias at its own corner and is loaded by its real next stage.
 
@@ -48,7 +48,7 @@ The bias_op bench loads each output with its block's own bias device. "Hold" is 
    * - Vds - Vdsat, xmpc
      - 690 mV
      - 333 mV
-     - 600 mV
+     - 601 mV
      - 228 mV
      - 332 mV
      - 659 mV
@@ -62,7 +62,7 @@ The bias_op bench loads each output with its block's own bias device. "Hold" is 
      - 905 mV
      - 887 mV
    * - Output current, kw_if1
-     - 5.04 uA
+     - 5.03 uA
      - 3.92 uA
      - 6.87 uA
      - 5.98 uA
@@ -87,7 +87,8 @@ The bias_op bench loads each output with its block's own bias device. "Hold" is 
      - 1.35%
 
 
-Below 1.4 V at ss with low passives the bias gives its largest current, because R_B is lowest there. The least Vds - Vdsat in kw_bias is that of the cascode xmc, 134 mV at that crossing.
+
+At ss, 0 C and 1.4 V with low passives the bias gives its largest current, because R_B is lowest there. The least Vds - Vdsat in kw_bias is that of the cascode xmc, 134 mV at that crossing.
 
 Mixer
 -----
@@ -112,7 +113,7 @@ The mixer bench prints the conversion gain at 20 MHz from 1 mV and the gain chan
      - 12.35 dB
      - 12.00 dB
      - 12.79 dB
-     - 12.81 dB
+     - 12.82 dB
    * - Droop, LO high at 0.7 VDD
      - 0.58 dB
      - 0.67 dB
@@ -129,6 +130,7 @@ The mixer bench prints the conversion gain at 20 MHz from 1 mV and the gain chan
      - 43.4 uA
      - 48.2 uA
      - 60.3 uA
+
 
 
 IF amplifier
@@ -221,6 +223,7 @@ The ifamp_op bench runs kw_if1 and kw_if2 from a quiet kw_mixer with the LO held
      - 1.282 V
 
 
+
 The tail's margin is set by the replica's 88 kohm source resistor and the cascode's by the 130 kohm lift resistor, both carrying half the bias current, so both follow the constant-gm overdrive. The pair current sits 4 to 8% below 14 times the bias current because the tail's Vds is well below the diode's.
 
 Detector
@@ -271,6 +274,7 @@ The det_op bench runs kw_det with no input, loaded by kw_slicer, with 17 uA into
      - 286 mV
      - 277 mV
      - 272 mV
+
 
 
 The step follows R_D and stays between 21.5 and 30.7 mV over the seven runs.
@@ -339,5 +343,6 @@ The slicer_op bench reads the quiet level of DET from a quiet chain (kw_mixer to
      - -4.44 mV
      - -6.05 mV
      - -6.00 mV
+
 
 

@@ -13,7 +13,9 @@ kedge-wake is an on-off-keyed wake-up receiver IP on SKY130 for a wearable medic
  kw_bias: beta multiplier and start-up, one current output to each block
 ```
 
-Two choices set the design apart, and neither needs trim. The bias is a constant-gm beta multiplier, and every gain-setting device copies the current density of its unit device, so each gm follows 1/R_B and every stage gain is a ratio of like res_high_po resistors times a device count. The detector is referred to its own replica, a matched pair with no input on the same gate bias and an equal load, so its DC point, supply and temperature drift cancel, and only mismatch and the threshold current remain.
+Two choices set the design apart, and neither needs trim. The bias is a constant-gm beta multiplier, and every gain-setting device copies the current density of its unit device, so each gm follows 1/R_B and every stage gain is a ratio of like res_high_po resistors times a device count. The detector is referred to its own replica, a matched pair with no input that shares the detector's tail and load type, so its DC point, supply and temperature drift cancel, and only mismatch and the threshold current remain.
+
+The gain ratio holds to 1.4 dB over the corners on the schematic and 1.7 dB with the drawn core. The gain from the mixer input to kw_if2's output at 1 mV is 40.8 dB at tt, 39.4 dB at ss and 40.6 dB at ff on the schematic, and 39.6, 37.9 and 39.2 dB with the extracted core (ifchain). The mixer alone gives 12.86, 12.06 and 12.73 dB on the schematic (mixer), so it carries 0.8 dB of the spread and the two IF stages about 0.6 dB. The mixer's gm pair runs in weak inversion (0.35 uA/um) with no tail, so its current follows the LO's high level, which is the supply, and its gain drops at ss with the 1.4 V supply. The attempts to close that gap are in doc/failures.rst.
 
 ## Blocks
 
@@ -23,54 +25,86 @@ Each block is one hand-written SPICE subcircuit in circuits/ with the kit's devi
 |---|---|---|
 | kw_bias | VDD VSS IB_MIX IB_IF1 IB_IF2 IB_DET IB_SLC | Beta multiplier (K = 4) on res_high_po with an NMOS cascode, start-up, pfet_01v8_lvt mirror outputs of 5 uA at tt |
 | kw_mixer | VDD VSS RFP RFN LOP LON IFP IFN IBIAS | 12 pF MIM input couplers, pseudo-differential nfet_01v8_lvt gm pair of L 1 um, wide lvt quad, res_high_po loads, MIM output pole |
-| kw_if1, kw_if2 | VDD VSS INP INN OUTP OUTN IBIAS | MIM couplers, input common mode from a replica of Vgs plus the tail's Vdsat, NMOS pair on a 10 to 1 mirror tail, res_high_po loads |
+| kw_if1, kw_if2 | VDD VSS INP INN OUTP OUTN IBIAS | MIM couplers, nfet_01v8_lvt pair (14/1, the bias unit's density) on a cascoded 70 uA tail whose gate and cascode gate are filtered against supply ripple, input common mode from a replica chain, res_high_po loads of 15 kohm (kw_if1) and 16 kohm (kw_if2) |
 | kw_ifamp | VDD VSS INP INN OUTP OUTN IB1 IB2 | kw_if1 and kw_if2 with estimated wire loads |
-| kw_det | VDD VSS INP INN ITH DET REF IBIAS | MIM couplers, square-law pair and replica pair, equal res_high_po loads, two matched RC sections on each output, ITH mirrored 10 to 1 into the replica's load |
-| kw_slicer | VDD VSS INP INN OUT IBIAS | NMOS pair under lvt diode loads with a cross-coupled pair 1.17 times the diodes (about 5 mV of hysteresis each side), second stage, rail-to-rail buffer. OUT is high when INP is above INN |
+| kw_det | VDD VSS INP INN ITH DET REF IBIAS | MIM couplers, square-law pair and replica pair on one 40 uA tail in an isolated p-well, replica gates coupled from copies of kw_if2's load so that they follow supply ripple, equal res_high_po loads, two matched RC sections on each output, ITH mirrored 10 to 1 into the replica's load |
+| kw_slicer | VDD VSS INP INN OUT IBIAS | NMOS pair on a 20 uA tail under lvt diode loads with a cross-coupled pair 1.25 times the diodes (about 5 mV of hysteresis each side), second stage, rail-to-rail buffer. OUT is high when INP is above INN |
 | kw_rx | VDD VSS RFP RFN LOP LON ITH DOUT | The chain, with estimated wire loads between blocks. The slicer's INP is REF and INN is DET |
 
 ITH takes about 17 uA from a source with 1 Mohm in parallel. The detector mirrors a tenth of it into the replica's load, which sets the threshold step of about 25 mV.
 
+## Drawn core
+
+kw_bias, kw_mixer and kw_if1 are drawn by layout/core.py, a klayout.db script that places devices written by the kit's Magic generator at build time and does the matching and wiring itself. The gm pair, the quad and the IF pair are common-centroid or interdigitated with dummies, the load resistors and couplers are matched in pairs, and every port is labelled on metal in the top cell. `make layout` writes build/gds/, and `make layout-png` draws doc/core_layout.png. No GDS is committed.
+
+| Cell | Area | Devices matched by LVS | Wiring capacitance |
+|---|---|---|---|
+| kw_bias | 19,586 um^2 | 21 | 981 fF |
+| kw_mixer | 23,057 um^2 | 15 | 1,532 fF |
+| kw_if1 | 27,736 um^2 | 23 | 654 fF |
+
+The three cells take 70,379 um^2. Each has zero DRC errors in KLayout and in Magic and an LVS match (CI, signoff/core.toml). kw_if1 grew from about 16,700 um^2 when its tail was cascoded, mostly for the two 1 Mohm filter resistors and the four gate capacitors. Every bench of signoff/receiver.toml simulates these three cells from their extracted netlists (capacitance only), and kw_if2, kw_det and kw_slicer from their schematics with estimated wire loads.
+
+![drawn core](doc/core_layout.png)
+
 ## Results
 
-Every figure below comes from the schematic with the kit's models (no layout is drawn yet). Each names the bench and the run that made it. "CI" is `signoff run signoff/receiver.toml`, and the corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, high resistors and capacitors) and ff (1.8 V, 70 C, low resistors and capacitors).
+Each figure names the run that made it and the netlist. "CI" is the run of `.ci/run` on a clean clone described under Run time, and the corners are tt (1.8 V, 27 C), ss (1.4 V, 0 C, high resistors and capacitors) and ff (1.8 V, 70 C, low resistors and capacitors). "Extracted core" means kw_bias, kw_mixer and kw_if1 extracted, with the rest on the schematic.
 
-| Row | Limit | Result | Where | Run |
-|---|---|---|---|---|
-| Burst 1011 at 1 mV, bit errors | 0 | 0, least slicer margin 23.3 mV | tt | CI, rx_burst |
-| Burst 1011 at 3 mV, bit errors | 0 | 0 at every corner, least margin 21.0 mV (ff) | tt, ss, ff | CI, rx_burst |
-| Burst 1011 at 3 mV, share of 40 mismatch draws decoded | at least 0.95 | 1 (40 of 40), least margin 21.6 mV | ss | CI, rx_burst |
-| Detector and slicer, share of 40 mismatch draws resolved | at least 0.95 | 1 (40 of 40), least margin 25.1 mV | ss | CI, detslicer |
-| Mixer conversion gain at 20 MHz | at least 4 dB | 11.2 dB (ff) to 13.6 dB (ss) | tt, ss, ff | CI, mixer |
-| Gain change, LO high level from VDD to 0.7 VDD | under 1 dB | 0.62 dB at most (ss) | tt, ss, ff | CI, mixer |
-| Supply power, LO source excluded | at most 1.0 mW | 0.543 mW | tt, 1 mV | CI, rx_burst |
-| Input-referred noise at 20 MHz (stretch) | at most 12 nV/rtHz | 10.98 nV/rtHz | tt | CI, noise |
-| Bias settling after a supply ramp of 1 us or 100 us | at most 10 us | 2.78 us at most (ss, 1 us ramp) | tt, ss, ff | CI, startup |
-| Beta-multiplier return ratio | at most -2 dB | -4.6 dB at most (ff) | tt, ss, ff | CI, bias_loop |
-| Model against transistors | within 1.5 dB | not built | | |
-| Correlator bench, reset test and flow | | not built | | |
+| Row | Limit | Result | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| Burst 1011 at 1 mV, bit errors | 0 | 0, least slicer margin 13.2 mV | tt | extracted core | CI, rx_burst |
+| Burst 1011 at 3 mV, bit errors | 0 | 0 at every corner, least margin 22.2 mV (ff) | tt, ss, ff | extracted core | CI, rx_burst |
+| Burst 1011 at 3 mV, share of 40 mismatch draws decoded | at least 0.95 | 1 (40 of 40) | ss | extracted core | CI, rx_burst |
+| Detector and slicer, share of 40 mismatch draws resolved | at least 0.95 | 1 (40 of 40) | ss | schematic of kw_det and kw_slicer | CI, detslicer |
+| Mixer conversion gain at 20 MHz | at least 4 dB | 11.05 dB (ss) to 12.05 dB (tt) | tt, ss, ff | extracted core | CI, mixer |
+| Gain change, LO high level from VDD to 0.7 VDD | under 1 dB | 0.75 dB at most (ss) | tt, ss, ff | extracted core | CI, mixer |
+| Supply power, LO source excluded | at most 1.0 mW | 0.681 mW | tt, 1 mV | extracted core | CI, rx_burst |
+| Input-referred noise at 20 MHz (stretch) | at most 12 nV/rtHz | 12.10 nV/rtHz, missed | tt | extracted core | CI, noise |
+| Bias settling after a supply ramp of 1 us or 100 us | at most 10 us | 4.68 us at most (ss, 1 us ramp) | tt, ss, ff | extracted core | CI, startup |
+| Beta-multiplier return ratio | at most -2 dB | -4.62 dB at most (ff) | tt, ss, ff | extracted core | CI, bias_loop |
+| DET - REF per mV of supply ripple, 100 kHz to 10 MHz (own) | at most 0.1 mV/mV | 0.088 mV/mV with a 3 mV mark (ff), 0.046 mV/mV with no carrier (ss) | tt, ss, ff | extracted core | CI, det_supply |
+| Settling of DET - REF after the LO starts (own) | at most 1 us | 0 us, DET - REF stays within 1.2 mV | tt, ss, ff | extracted core | CI, lo_start |
+| The same over 40 mismatch draws (own) | at most 1 us in every draw | 0.611 us at most | ss | extracted core | CI, lo_start |
+| Slicer decision at 10 mV after a 300 mV overload (own) | at most 50 ns | 36.9 ns at most (ss) | tt, ss, ff | schematic of kw_det and kw_slicer | CI, detslicer |
+| Model against transistors | within 1.5 dB | not built | | | |
+| Correlator bench, reset test and flow | | not built | | | |
 
-The supply power is 0.327 mW at ss and 0.764 mW at ff with the 3 mV burst (CI, rx_burst). The mixer and kw_if1 rows are held to the schematic until the core is drawn and extracted.
+The supply power is 0.403 mW at ss and 0.913 mW at ff with the 3 mV burst (CI, rx_burst). The noise row is a stretch row and gates nothing. It read 10.98 nV/rtHz on the schematic in the CI run before the core was drawn. The bench refers the output noise through the conversion gain, and the extracted mixer's gain is 0.8 dB below its schematic's at tt.
 
-The operating points and headroom at the corner crossings are in doc/operating_points.rst, the design review's cases in doc/design_review.rst, and the design failures in doc/failures.rst. What is not met or not built yet is listed in signoff/pending.
+The rows marked as the project's own are in signoff/receiver.toml, outside the locked limits.
+
+The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI run are:
+
+| Row | Least margin | Draw | Next |
+|---|---|---|---|
+| Burst 1011 at 3 mV decoded | 23.3 mV at the slicer input | 7 | 23.7 mV (draw 40) |
+| Detector and slicer resolved | 23.2 mV at the slicer input | 7 | 23.5 mV (draw 40) |
+| Settling after the LO starts | 0.389 us under the limit (0.611 us) | 12 | 0.392 us (draw 23) |
+
+At the corner crossings that the specification's ranges allow, rx_burst at 3 mV decoded 1011 with a least margin of 20.3 mV at ss, 0 C, 1.4 V with low passives and 28.8 mV at ff, 70 C, 1.4 V with high passives (make crossings, extracted core). The operating points at the corners and crossings are in doc/operating_points.rst, the review cases in doc/design_review.rst, and the design failures in doc/failures.rst. What is not met or not built yet is listed in signoff/pending.
+
+The slicer's decision time meets its row at the nominal draw only. Over the 40 draws at ss (CI, detslicer) the decision time at 10 mV overdrive is within 50 ns in 20 draws and 50 to 127 ns in 14. In the other 6 draws the slicer does not trip at 10 mV at all, because that draw's offset and hysteresis together exceed 10 mV, and it trips only at the next 300 mV step. Every draw still resolves the keyed tone, and after a mark the first slicer's output falls at least 125 ns before the space sample (draw 27).
 
 ## Start-up
 
-The bias starts by itself within 2.8 us of the end of a supply ramp (CI, startup, schematic). The LO must then run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain, and the slicer can read a mark for up to about 0.6 us. That figure was read from a copy of the CI rx_burst deck for one mismatch draw at ss (draw 37) on the schematic and is not characterised over corners. The rx_burst bench runs the LO for 1 us before its record starts.
+The bias starts by itself within 4.7 us of the end of a supply ramp (CI, startup). The IF stages' tail and cascode gates are filtered through 1 Mohm and 10 pF against supply ripple, so the chain needs longer. After a 1 us supply ramp the IF stage currents are within 2% of their final values after 54.6 us at tt, 62.6 us at ss and 48.1 us at ff, and DET - REF is within 2 mV of its quiet value after 44.2, 50.6 and 39.4 us (make powerup, extracted core). The receiver should be powered about 70 us before it is expected to decode.
+
+The LO must run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain. The time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, is 0 at tt, ss and ff at the nominal draw, where DET - REF stays within 1.2 mV of its final value, and at most 0.611 us over the 40 draws at ss (draw 12) (CI, lo_start). The rx_burst bench runs the LO for 1 us before its record starts.
 
 ## Use
 
-The project needs the `signoff` command, ngspice and the SKY130 kit under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs the `signoff` command, ngspice, Magic and the SKY130 kit under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ```
 make rx      # whole receiver at typical, 1 mV burst, prints the five sampled bits
 make test    # the checks that CI runs, then the open items
 ```
 
-`make oppoints` runs the operating-point benches whose results are in doc/operating_points.rst, `make ifchain` measures the kw_if2 output at ss from 3 mV that the detslicer bench uses, and `make rx-timing` times one rx_burst run at ss.
+`make oppoints` runs the operating-point benches whose results are in doc/operating_points.rst, `make crossings` runs them and the 3 mV burst at the corner crossings, `make powerup` times the chain's power-up, `make ifchain` measures the kw_if2 output at ss from 3 mV that the detslicer bench uses, and `make rx-timing` times one rx_burst run at ss.
 
 Each bench in benches/ is a plain ngspice deck that signoff runs at every corner of its rows. While designing, one bench runs at one corner with `signoff sim signoff/receiver.toml BENCH --corner tt`.
 
 ## Run time
 
-The last CI run (`.ci/run` on a clean clone, with an empty HOME) took 8 min 8 s of wall time on 8 cores and ended SIGNOFF OPEN, with every failing item on signoff/pending. The longest bench is rx_burst, whose 44 runs took 3,560 s of ngspice time, the longest single run 92 s. An earlier CI run of the same benches, with other work on the machine, took 11 min 37 s. One rx_burst run at ss with the 3 mV burst (`make rx-timing`, run alone) took 91.5 s in ngspice on one thread and 93.0 s of CPU time in all, with 161,501 accepted time points.
+@@RUNTIME
