@@ -43,7 +43,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - 44 rx_burst runs of 130,000 to 260,000 points take 12 to 24 minutes, so the whole run misses the 30 minute aim.
      - TMAX of 25 ps, few saved nodes, faults aimed at short benches only.
-     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: @@CITIME.
+     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 30 min 39 s on 8 cores, with rx_burst's 44 runs at 7,941 s of ngspice analysis time (longest 235 s) and lo_start's 43 runs at 4,337 s, recorded in the README.
    * - R7
      - low
      - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.
@@ -148,7 +148,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - The CPU time was estimated at 45 to 70 minutes, with rx_burst's 1 us LO lead, lo_start's 43 runs and det_supply's 36 runs missing from the budget.
      - None before measuring.
-     - CI: @@CITIME.
+     - The CI run took 30 min 39 s of wall time on 8 cores, against the aim of 30 minutes. rx_burst and lo_start dominate (7,941 s and 4,337 s of ngspice analysis time).
    * - A7
      - low
      - kw_if2's output pole with the detector's gates behind 2 pF sits at 29 to 41 MHz, not 60 to 100 MHz, and the detslicer source has no capacitance, so the detector's pins see about 0.5 dB more there than in kw_rx.

@@ -107,4 +107,4 @@ Each bench in benches/ is a plain ngspice deck that signoff runs at every corner
 
 ## Run time
 
-@@RUNTIME
+The CI run of `.ci/run` on a clean clone, with an empty HOME, took 30 min 39 s of wall time on 8 cores. It ran every row of signoff/core.toml and signoff/receiver.toml, and every row that failed is on signoff/pending. The longest benches are rx_burst, whose 44 runs took 7,941 s of ngspice analysis time (the longest single run 235 s, ff at 3 mV), and lo_start, whose 43 runs took 4,337 s (the longest 121 s). Both simulate the extracted core, which made one rx_burst run at ss about twice as long as with the schematic core (184 s in CI, against 91.5 s from `make rx-timing` before the core was drawn).
