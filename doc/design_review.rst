@@ -43,7 +43,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - 44 rx_burst runs of 130,000 to 260,000 points take 12 to 24 minutes, so the whole run misses the 30 minute aim.
      - TMAX of 25 ps, few saved nodes, faults aimed at short benches only.
-     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 30 min 39 s on 8 cores, with rx_burst's 44 runs at 7,941 s of ngspice analysis time (longest 235 s) and lo_start's 43 runs at 4,337 s, recorded in the README.
+     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 29 min 0 s on 8 cores, with rx_burst's 44 runs at 7,465 s of ngspice analysis time (longest 220 s) and lo_start's 43 runs at 4,055 s, recorded in the README.
    * - R7
      - low
      - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.
@@ -82,7 +82,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
    * - F2
      - high
      - kw_if2's output common mode follows VDD through its loads and reaches the detector gates through the 2 pF couplers, while the replica gates followed only through their 300 kohm links. In rx_burst at tt, 1 mV, 20 mV of ripple between 0.5 and 5 MHz moved DET - REF by 15 to 40 mV.
-     - The detector and replica pairs share one tail in an isolated p-well tied to the common source. The replica gate node MID is coupled from two copies of kw_if2's load, so it carries the ripple that the detector gates carry. Both IF stages have a cascoded tail with filtered gates, because the mark's step moved with the IF gain, which moved with the supply. The detector gates are biased through 150k, so ripple below 0.9 MHz reaches the common source reduced, and kw_if2's gate trunks in the drawn kw_if1 are balanced. The row det_supply_rejection (at most 0.1 mV/mV, every corner, no carrier and a 3 mV mark) is the project's own.
+     - The detector and replica pairs share one tail in an isolated p-well tied to the common source. The replica gate node MID is coupled from two copies of kw_if2's load, so it carries the ripple that the detector gates carry. Both IF stages have a cascoded tail with filtered gates, because the mark's step moved with the IF gain, which moved with the supply. The detector gates are biased through 150k, so ripple below 0.9 MHz reaches the common source reduced, and the gate trunks of the drawn kw_if1 are balanced. The row det_supply_rejection (at most 0.1 mV/mV, every corner, no carrier and a 3 mV mark) is the project's own.
      - det_supply in CI: 0.063, 0.083 and 0.088 mV/mV with a 3 mV mark and 0.042, 0.046 and 0.044 mV/mV with no carrier at tt, ss and ff, on the extracted core. The attempts are in doc/failures.rst, under the detector reference and the supply ripple with the extracted core.
    * - F3
      - medium
@@ -148,7 +148,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - The CPU time was estimated at 45 to 70 minutes, with rx_burst's 1 us LO lead, lo_start's 43 runs and det_supply's 36 runs missing from the budget.
      - None before measuring.
-     - The CI run took 30 min 39 s of wall time on 8 cores, against the aim of 30 minutes. rx_burst and lo_start dominate (7,941 s and 4,337 s of ngspice analysis time).
+     - The CI run took 29 min 0 s of wall time on 8 cores, against the aim of 30 minutes. rx_burst and lo_start dominate (7,465 s and 4,055 s of ngspice analysis time).
    * - A7
      - low
      - kw_if2's output pole with the detector's gates behind 2 pF sits at 29 to 41 MHz, not 60 to 100 MHz, and the detslicer source has no capacitance, so the detector's pins see about 0.5 dB more there than in kw_rx.

@@ -101,10 +101,10 @@ make rx      # whole receiver at typical, 1 mV burst, prints the five sampled bi
 make test    # the checks that CI runs, then the open items
 ```
 
-`make oppoints` runs the operating-point benches whose results are in doc/operating_points.rst, `make crossings` runs them and the 3 mV burst at the corner crossings, `make powerup` times the chain's power-up, `make ifchain` measures the kw_if2 output at ss from 3 mV that the detslicer bench uses, and `make rx-timing` times one rx_burst run at ss.
+`make oppoints` runs the operating-point benches whose results are in doc/operating_points.rst, `make crossings` runs them and the 3 mV burst at the corner crossings, `make op-tables` prints that document's tables from the two runs' logs, `make powerup` times the chain's power-up, `make ifchain` measures the kw_if2 output at ss from 3 mV that the detslicer bench uses, and `make rx-timing` times one rx_burst run at ss.
 
 Each bench in benches/ is a plain ngspice deck that signoff runs at every corner of its rows. While designing, one bench runs at one corner with `signoff sim signoff/receiver.toml BENCH --corner tt`.
 
 ## Run time
 
-The CI run of `.ci/run` on a clean clone, with an empty HOME, took 30 min 39 s of wall time on 8 cores. It ran every row of signoff/core.toml and signoff/receiver.toml, and every row that failed is on signoff/pending. The longest benches are rx_burst, whose 44 runs took 7,941 s of ngspice analysis time (the longest single run 235 s, ff at 3 mV), and lo_start, whose 43 runs took 4,337 s (the longest 121 s). Both simulate the extracted core, which made one rx_burst run at ss about twice as long as with the schematic core (184 s in CI, against 91.5 s from `make rx-timing` before the core was drawn).
+The last CI run of `.ci/run` on a clean clone, with an empty HOME, took 29 min 0 s of wall time on 8 cores and ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/receiver.toml, with every failing item on signoff/pending. The longest benches are rx_burst, whose 44 runs took 7,465 s of ngspice analysis time (the longest single run 220 s, a mismatch draw at ss), and lo_start, whose 43 runs took 4,055 s (the longest 118 s). Both simulate the extracted core, which made one rx_burst run at ss about twice as long as with the schematic core (166 s in CI, against 91.5 s from `make rx-timing` before the core was drawn).
