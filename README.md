@@ -74,7 +74,7 @@ The supply power is 0.403 mW at ss and 0.913 mW at ff with the 3 mV burst (CI, r
 
 The rows marked as the project's own are in signoff/receiver.toml, outside the locked limits.
 
-The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI run are:
+The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI run are below, with the extracted core in rx_burst and lo_start and the schematic of kw_det and kw_slicer in detslicer:
 
 | Row | Least margin | Draw | Next |
 |---|---|---|---|
@@ -84,13 +84,13 @@ The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI r
 
 At the corner crossings that the specification's ranges allow, rx_burst at 3 mV decoded 1011 with a least margin of 20.3 mV at ss, 0 C, 1.4 V with low passives and 28.8 mV at ff, 70 C, 1.4 V with high passives (make crossings, extracted core). The operating points at the corners and crossings are in doc/operating_points.rst, the review cases in doc/design_review.rst, and the design failures in doc/failures.rst. What is not met or not built yet is listed in signoff/pending.
 
-The slicer's decision time meets its row at the nominal draw only. Over the 40 draws at ss (CI, detslicer) the decision time at 10 mV overdrive is within 50 ns in 20 draws and 50 to 127 ns in 14. In the other 6 draws the slicer does not trip at 10 mV at all, because that draw's offset and hysteresis together exceed 10 mV, and it trips only at the next 300 mV step. Every draw still resolves the keyed tone, and after a mark the first slicer's output falls at least 125 ns before the space sample (draw 27).
+The slicer's decision time meets its row at the nominal draw only. Over the 40 draws at ss (CI, detslicer, schematic of kw_det and kw_slicer) the decision time at 10 mV overdrive is within 50 ns in 20 draws and 50 to 127 ns in 14. In the other 6 draws the slicer does not trip at 10 mV at all, because that draw's offset and hysteresis together exceed 10 mV, and it trips only at the next 300 mV step. Every draw still resolves the keyed tone, and after a mark the first slicer's output falls at least 125 ns before the space sample (draw 27).
 
 ## Start-up
 
-The bias starts by itself within 4.7 us of the end of a supply ramp (CI, startup). The IF stages' tail and cascode gates are filtered through 1 Mohm and 10 pF against supply ripple, so the chain needs longer. After a 1 us supply ramp the IF stage currents are within 2% of their final values after 54.6 us at tt, 62.6 us at ss and 48.1 us at ff, and DET - REF is within 2 mV of its quiet value after 44.2, 50.6 and 39.4 us (make powerup, extracted core). The receiver should be powered about 70 us before it is expected to decode.
+The bias starts by itself within 4.7 us of the end of a supply ramp (CI, startup, extracted core). The IF stages' tail and cascode gates are filtered through 1 Mohm and 10 pF against supply ripple, so the chain needs longer. After a 1 us supply ramp the IF stage currents are within 2% of their final values after 54.6 us at tt, 62.6 us at ss and 48.1 us at ff, and DET - REF is within 2 mV of its quiet value after 44.2, 50.6 and 39.4 us (make powerup, extracted core). The receiver should be powered about 70 us before it is expected to decode.
 
-The LO must run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain. The time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, is 0 at tt, ss and ff at the nominal draw, where DET - REF stays within 1.2 mV of its final value, and at most 0.611 us over the 40 draws at ss (draw 12) (CI, lo_start). The rx_burst bench runs the LO for 1 us before its record starts.
+The LO must run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain. The time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, is 0 at tt, ss and ff at the nominal draw, where DET - REF stays within 1.2 mV of its final value, and at most 0.611 us over the 40 draws at ss (draw 12) (CI, lo_start, extracted core). The rx_burst bench runs the LO for 1 us before its record starts.
 
 ## Use
 
