@@ -1,0 +1,241 @@
+"""Model bench: simulates the blocks at signoff's corner, fits the model and compares it.
+
+Run by signoff as a command bench, from the project's root, with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set. Every figure is printed as
+'name = value'. Any failed simulation or fit ends the run with a non-zero exit.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+F_IF = 20e6
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+DECKS = [
+    ("mixer", "benches/mixer.sp"),
+    ("ifchain", "benches/ifchain.sp"),
+    ("noise", "benches/noise.sp"),
+    ("ifstages", "model/decks/ifstages.sp"),
+    ("detector", "model/decks/detector.sp"),
+    ("slicer", "model/decks/slicer.sp"),
+]
+SOURCES = ["kw_mixer_m.sv", "kw_ifstage_m.sv", "kw_det_m.sv", "kw_slicer_m.sv", "kw_rx_m.sv", "bench/measure_tb.sv"]
+SWEEP_MV = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 5.0, 10.0]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def deck_text(title_and_body, header, netlist):
+    """The deck with the corner's models and netlist after its title, and project paths made absolute."""
+    title, _, body = title_and_body.partition("\n")
+    body = re.sub(r"^(\.include\s+)(?!/)(\S+)", lambda m: m.group(1) + os.path.join(ROOT, m.group(2)),
+                  body, flags=re.MULTILINE)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def simulate(name, path, work, header, netlist):
+    with open(os.path.join(ROOT, path)) as handle:
+        text = deck_text(handle.read(), header, netlist)
+    deck = os.path.join(work, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=work))
+    log = result.stdout + result.stderr
+    with open(os.path.join(work, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}), see {name}.log")
+    for line in log.splitlines():
+        if re.match(r"^\s*error", line, re.IGNORECASE):
+            raise BenchError(f"{path}: {line.strip()}")
+    return log
+
+
+def printed(log, name):
+    """The value of a 'name = value' line of a log."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise BenchError(f"no '{name} = ' line")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise BenchError(f"'{name}' is not a number: {match.group(1)}")
+
+
+def fit_parameters(logs, work):
+    parameters = {}
+
+    # mixer: conversion gain at the lo's two high levels
+    parameters["MIX_GAIN_DB"] = printed(logs["mixer"], "conv_gain_db")
+    parameters["MIX_GAIN_LOW_DB"] = printed(logs["mixer"], "conv_gain_low_db")
+
+    # if stages: one zero and two poles each, from the ac response in the chain
+    rows = fit.read_columns(os.path.join(work, "ifstages.data"), 4)
+    frequencies = [row[0] for row in rows]
+    for stage, column in (("IF1", 1), ("IF2", 3)):
+        gain_db, f_hp, f_lp = fit.stage(frequencies, [row[column] for row in rows], F_IF)
+        parameters[f"{stage}_GAIN_DB"] = gain_db
+        parameters[f"{stage}_F_HP"] = f_hp
+        parameters[f"{stage}_F_LP"] = f_lp
+
+    # both if stages are the same pair at the same tail current, so one limit level,
+    # found from kw_if2's output at 3 mV against the small-signal chain gain
+    small_gain = 10 ** (printed(logs["ifchain"], "chain_gain_db") / 20)
+    rf_pk = printed(logs["ifchain"], "rf_pk_mv") * 1e-3
+    pins_pk = printed(logs["ifchain"], "if_pins_pk_mv") * 1e-3
+    stage_gain = 10 ** (parameters["IF2_GAIN_DB"] / 20)
+    try:
+        parameters["IF_V_LIM"] = fit.limit_level(stage_gain, small_gain * rf_pk / stage_gain, pins_pk)
+    except fit.FitError:
+        parameters["IF_V_LIM"] = 10.0
+
+    # detector: threshold step, square law and saturation, and the output poles
+    points = fit.tagged_lines(logs["detector"], "step", 2)
+    v_th, k, step_max, worst = fit.detector([tuple(point) for point in points])
+    parameters["DET_V_TH"] = v_th
+    parameters["DET_K"] = k
+    parameters["DET_STEP_MAX"] = step_max
+    for output, prefix in (("zdet", "DET"), ("zref", "REF")):
+        rows = fit.read_columns(os.path.join(work, f"detector_{output}.data"), 2)
+        f_low, f_high = fit.two_poles([row[0] for row in rows], [row[1] for row in rows])
+        parameters[f"{prefix}_F1"] = f_low
+        parameters[f"{prefix}_F2"] = f_high
+
+    # slicer: trip points, and decision time against overdrive
+    decisions = [tuple(values) for values in fit.tagged_lines(logs["slicer"], "decision", 3)]
+    ramp = tuple(fit.tagged_lines(logs["slicer"], "ramp", 3)[0])
+    hysteresis, offset, t0, q = fit.slicer(decisions, ramp)
+    parameters["SLC_HYST"] = hysteresis
+    parameters["SLC_OFFSET"] = offset
+    parameters["SLC_T0_NS"] = t0 * 1e9
+    parameters["SLC_Q"] = q
+
+    # input-referred noise density, quad held, through the conversion gain
+    parameters["NOISE_NV"] = printed(logs["noise"], "vn_in_nv")
+    return parameters, worst
+
+
+def compile_model(parameters, work):
+    binary = os.path.join(work, "model.vvp")
+    command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model", "bench"), "-o", binary]
+    for name, value in sorted(parameters.items()):
+        command += ["-P", f"measure_tb.{name}={value!r}"]
+    command += [os.path.join(ROOT, "model", source) for source in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed: " + result.stderr.strip())
+    return binary
+
+
+def run_model(binary, record, vin_pk):
+    result = subprocess.run(["vvp", "-n", binary, f"+record={record}", f"+vin_pk={vin_pk!r}"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"vvp failed on {record} at {vin_pk:g} V: " + result.stderr.strip())
+    return result.stdout
+
+
+def printed_as(name):
+    """The printed name of a parameter, with its unit, and the scale to that unit."""
+    if re.search(r"_F\d?(_HP|_LP)?$|_F_HP$|_F_LP$", name):
+        return name.lower() + "_mhz", 1e-6
+    if name in ("SLC_HYST", "SLC_OFFSET", "DET_V_TH", "DET_STEP_MAX", "IF_V_LIM"):
+        return name.lower() + "_mv", 1e3
+    if name == "SLC_Q":
+        return "slc_q_mv_ns", 1e12
+    if name == "DET_K":
+        return "det_k_per_v", 1.0
+    return name.lower(), 1.0
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    work = environment("SIGNOFF_DIR")
+    corner = environment("SIGNOFF_CORNER")
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICE_INIT) + "\n")
+
+    logs = {name: simulate(name, path, work, header, netlist) for name, path in DECKS}
+    parameters, detector_error = fit_parameters(logs, work)
+
+    binary = compile_model(parameters, work)
+    model_gain = printed(run_model(binary, "gain", 1e-3), "gain_db")
+    transistor_gain = printed(logs["ifchain"], "chain_gain_db")
+
+    # least margin of the 1011 burst against amplitude, noiseless as on the transistors
+    margins = []
+    for amplitude_mv in SWEEP_MV:
+        output = run_model(binary, "burst", amplitude_mv * 1e-3)
+        errors = printed(output, "bit_errors")
+        margin = printed(output, "margin_mv")
+        margins.append((amplitude_mv, margin if errors == 0 else min(margin, 0.0)))
+        if amplitude_mv == 3.0:
+            slicer_1250 = printed(output, "slicer_1250_mv")
+            margin_3mv = margin
+        if amplitude_mv == 1.0:
+            margin_1mv = margin
+    passing = [amplitude for amplitude, margin in margins if margin > 0]
+    failing = [amplitude for amplitude, margin in margins if margin <= 0]
+    if not passing or not failing or max(failing) > min(passing):
+        raise BenchError(f"the margin is not monotonic in the amplitude: {margins}")
+    low, high = max(failing), min(passing)
+    for _ in range(8):
+        middle = math.sqrt(low * high)
+        output = run_model(binary, "burst", middle * 1e-3)
+        if printed(output, "bit_errors") == 0 and printed(output, "margin_mv") > 0:
+            high = middle
+        else:
+            low = middle
+
+    # parameters for the correlator's bench, with the sensitivity edge that it keys above
+    with open(os.path.join(work, "parameters.txt"), "w") as handle:
+        handle.write(f"# model parameters fitted at {corner} by model/characterise.py\n")
+        for name, value in sorted(parameters.items()):
+            handle.write(f"{name} = {value!r}\n")
+        handle.write(f"SENSITIVITY_MV = {high!r}\n")
+
+    with open(os.path.join(work, "margin.csv"), "w") as handle:
+        handle.write("vin_pk_mv,margin_mv\n")
+        for amplitude_mv, margin in margins:
+            handle.write(f"{amplitude_mv},{margin:.3f}\n")
+
+    figures = {
+        "gain_error_db": abs(model_gain - transistor_gain),
+        "model_gain_db": model_gain,
+        "transistor_gain_db": transistor_gain,
+        "sensitivity_mv": high,
+        "margin_1mv_mv": margin_1mv,
+        "margin_3mv_mv": margin_3mv,
+        "slicer_1250_mv": slicer_1250,
+        "detector_fit_error_pct": 100 * detector_error,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in sorted(parameters.items()):
+        label, scale = printed_as(name)
+        print(f"{label} = {value * scale:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
