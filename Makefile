@@ -3,7 +3,7 @@ CONFIG := signoff/receiver.toml
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/signoff/receiver.sim
 
-.PHONY: all rx test unit model model-params oppoints bias-op slicer-op ifamp-op det-op mixer-schematic op-tables rx-timing ifchain layout layout-png crossings powerup clean
+.PHONY: all rx test unit model model-params logic corr-flow oppoints bias-op slicer-op ifamp-op det-op mixer-schematic op-tables rx-timing ifchain layout layout-png crossings powerup clean
 
 all: test
 
@@ -22,6 +22,16 @@ test: layout unit
 # short tests of the model's fitting and measuring code
 unit:
 	python3 -m unittest discover -s tests/model
+	python3 -m unittest discover -s tests/logic
+
+# the correlator's bench around the model and its reset test, in Icarus
+logic:
+	bash benches/logic/correlator.sh
+	bash benches/logic/reset.sh
+
+# the correlator through the OpenROAD flow on sky130hd, with its slack at the slow and fast corners
+corr-flow:
+	bash flow/run.sh
 
 # the model bench at every corner: fitted parameters, gain against the transistors, margins
 model:

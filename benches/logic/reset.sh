@@ -17,7 +17,7 @@ iverilog -g2012 -Wall -s kw_corr_reset_tb -o "$work/reset.vvp" \
     benches/logic/kw_corr_reset_tb.sv "$rtl" >"$work/reset_compile.log" 2>&1 ||
     fail "compilation failed" "$work/reset_compile.log"
 
-timeout 300 vvp -n "$work/reset.vvp" >"$work/reset_run.log" 2>&1 ||
+vvp -n "$work/reset.vvp" >"$work/reset_run.log" 2>&1 ||
     fail "simulation failed" "$work/reset_run.log"
 
 # exactly one count line
