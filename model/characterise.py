@@ -86,10 +86,10 @@ def fit_parameters(logs, work):
     parameters["MIX_GAIN_LOW_DB"] = printed(logs["mixer"], "conv_gain_low_db")
 
     # if stages: one zero and two poles each, from the ac response in the chain
-    rows = fit.read_columns(os.path.join(work, "ifstages.data"), 4)
-    frequencies = [row[0] for row in rows]
+    stage_rows = fit.read_columns(os.path.join(work, "ifstages.data"), 4)
+    frequencies = [row[0] for row in stage_rows]
     for stage, column in (("IF1", 1), ("IF2", 3)):
-        gain_db, f_hp, f_lp = fit.stage(frequencies, [row[column] for row in rows], F_IF)
+        gain_db, f_hp, f_lp = fit.stage(frequencies, [row[column] for row in stage_rows], F_IF)
         parameters[f"{stage}_GAIN_DB"] = gain_db
         parameters[f"{stage}_F_HP"] = f_hp
         parameters[f"{stage}_F_LP"] = f_lp
@@ -128,7 +128,27 @@ def fit_parameters(logs, work):
 
     # input-referred noise density, quad held, through the conversion gain
     parameters["NOISE_NV"] = printed(logs["noise"], "vn_in_nv")
+    write_curves(work, parameters, frequencies, stage_rows, points)
     return parameters, worst
+
+
+def write_curves(work, parameters, frequencies, rows, points):
+    """Transistor curves beside the fitted model's, for the datasheet's plots."""
+    with open(os.path.join(work, "response.csv"), "w") as handle:
+        handle.write("frequency_hz,if1_gain,if2_gain,if1_model,if2_model\n")
+        for f, row in zip(frequencies, rows):
+            model = []
+            for stage in ("IF1", "IF2"):
+                gain = 10 ** (parameters[f"{stage}_GAIN_DB"] / 20)
+                f_hp, f_lp = parameters[f"{stage}_F_HP"], parameters[f"{stage}_F_LP"]
+                model.append(gain / math.sqrt(1 + (f_hp / f) ** 2) / math.sqrt(1 + (f / f_lp) ** 2))
+            handle.write(f"{f:.6g},{row[1]:.6g},{row[3]:.6g},{model[0]:.6g},{model[1]:.6g}\n")
+    with open(os.path.join(work, "detector.csv"), "w") as handle:
+        handle.write("pins_pk_mv,det_ref_mv,model_det_ref_mv\n")
+        v_th, k, step_max = parameters["DET_V_TH"], parameters["DET_K"], parameters["DET_STEP_MAX"]
+        for amplitude, level in points:
+            model = v_th - fit.square_law_mean(k, step_max, amplitude)
+            handle.write(f"{1e3 * amplitude:.4g},{1e3 * level:.4g},{1e3 * model:.4g}\n")
 
 
 def compile_model(parameters, work):
