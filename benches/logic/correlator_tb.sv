@@ -13,12 +13,6 @@ module correlator_tb;
     // and wake follows one clock later
     localparam integer SYNC_STAGES = 2;
 
-    real vin_pk, lo_level, envelope, rf_pk;
-    real if_mix, if1, if2, det, reference;
-    logic dout;
-
-    assign rf_pk = vin_pk * envelope;
-
     `include "chain.svh"
 
     logic clk, rst_n, clear, wake;
@@ -73,16 +67,6 @@ module correlator_tb;
                          expected_wake);
             end
         end
-
-    task automatic ramp(input real to);
-        real from;
-        from = envelope;
-        repeat (10) begin
-            #(EDGE_NS / 10);
-            envelope = envelope + (to - from) / 10;
-        end
-        envelope = to;
-    endtask
 
     // one bit period from its start, with a 10 ns envelope edge where the level changes
     task automatic key(input logic value);

@@ -1,3 +1,9 @@
+real vin_pk, lo_level, envelope, rf_pk;
+real if_mix, if1, if2, det, reference;
+logic dout;
+
+assign rf_pk = vin_pk * envelope;
+
 kw_rx_m #(
     .DT(DT), .SEED(SEED), .MIX_GAIN_DB(MIX_GAIN_DB), .MIX_GAIN_LOW_DB(MIX_GAIN_LOW_DB),
     .NOISE_NV(NOISE_NV), .IF1_GAIN_DB(IF1_GAIN_DB), .IF1_F_HP(IF1_F_HP), .IF1_F_LP(IF1_F_LP),
@@ -9,3 +15,14 @@ kw_rx_m #(
     .rf_pk(rf_pk), .lo_level(lo_level), .if_mix(if_mix), .if1(if1), .if2(if2),
     .det(det), .reference(reference), .dout(dout)
 );
+
+// envelope edge of EDGE_NS, rising or falling
+task automatic ramp(input real to);
+    real from;
+    from = envelope;
+    repeat (10) begin
+        #(EDGE_NS / 10);
+        envelope = envelope + (to - from) / 10;
+    end
+    envelope = to;
+endtask

@@ -8,24 +8,7 @@ module measure_tb;
     localparam real F_IF = 20.0e6;
     localparam real EDGE_NS = 10.0;
 
-    real vin_pk, lo_level, envelope, rf_pk;
-    real if_mix, if1, if2, det, reference;
-    logic dout;
-
-    assign rf_pk = vin_pk * envelope;
-
     `include "chain.svh"
-
-    // envelope edge of EDGE_NS, rising or falling
-    task automatic ramp(input real to);
-        real from;
-        from = envelope;
-        repeat (20) begin
-            #(EDGE_NS / 20);
-            envelope = envelope + (to - from) / 20;
-        end
-        envelope = to;
-    endtask
 
     // 20 MHz component of the last IF stage's output, carrier on from 50 ns, read over 250 to 400 ns
     task automatic gain_record();
