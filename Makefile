@@ -3,7 +3,7 @@ CONFIG := signoff/receiver.toml
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/signoff/receiver.sim
 
-.PHONY: all rx test unit model model-params logic corr-flow oppoints bias-op slicer-op ifamp-op det-op mixer-schematic op-tables rx-timing ifchain layout layout-png crossings powerup clean
+.PHONY: all rx test signoff-core signoff-receiver unit model model-params logic corr-flow plots oppoints bias-op slicer-op ifamp-op det-op mixer-schematic op-tables rx-timing ifchain layout layout-png crossings powerup clean
 
 all: test
 
@@ -13,11 +13,18 @@ rx:
 	@grep -h "^sample at" $(RUNS).rx_burst/spec/rx_burst/*/run.log
 
 # the checks that CI runs
+# The core's configuration runs beside the receiver's, because the receiver's runs keep
+# every core busy and the core's DRC, LVS and extraction would otherwise add their minute.
 test: layout unit
-	$(SIGNOFF) run signoff/core.toml
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) -j2 --output-sync=target signoff-core signoff-receiver
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+signoff-core:
+	$(SIGNOFF) run signoff/core.toml
+
+signoff-receiver:
+	$(SIGNOFF) run $(CONFIG)
 
 # short tests of the model's fitting and measuring code
 unit:
@@ -73,6 +80,10 @@ rx-timing:
 # drawn core, build/gds/kw_bias.gds, kw_mixer.gds and kw_if1.gds
 layout:
 	$${PYTHON_EXE:-python3} layout/core.py
+
+# the datasheet's curves, doc/plots/*.png, from the files that signoff run leaves
+plots:
+	$${PYTHON_EXE:-python3} doc/plots.py build/signoff/receiver
 
 # picture of the drawn core for the documents
 layout-png: layout

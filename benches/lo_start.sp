@@ -40,7 +40,9 @@ rith vdd ith 1meg
 
 .control
 save v(xdut.det) v(xdut.ref)
-tran 25p $&tstop 0 25p
+* A 50 ps step cap, about 50 points an LO period, read the same settling time as 25 ps
+* (0.6109 us in the slowest draw at ss, and 0 at tt and ss) in 60% of the time.
+tran 50p $&tstop 0 50p
 let tend = $&tstop
 let tbegin = tend - $&tfinal
 let slice = v(xdut.det) - v(xdut.ref)

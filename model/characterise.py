@@ -5,6 +5,7 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set. Every figure is printed as
 'name = value'. Any failed simulation or fit ends the run with a non-zero exit.
 """
 
+import concurrent.futures
 import math
 import os
 import re
@@ -26,6 +27,8 @@ DECKS = [
     ("slicer", "model/decks/slicer.sp"),
 ]
 SOURCES = ["kw_mixer_m.sv", "kw_ifstage_m.sv", "kw_det_m.sv", "kw_slicer_m.sv", "kw_rx_m.sv", "bench/measure_tb.sv"]
+NOISY_MV = [1.0, 3.0]
+NOISY_BURSTS = 40
 SWEEP_MV = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.25, 1.5, 2.0, 3.0, 5.0, 10.0]
 
 
@@ -151,8 +154,8 @@ def write_curves(work, parameters, frequencies, rows, points):
             handle.write(f"{1e3 * amplitude:.4g},{1e3 * level:.4g},{1e3 * model:.4g}\n")
 
 
-def compile_model(parameters, work):
-    binary = os.path.join(work, "model.vvp")
+def compile_model(parameters, work, name="model"):
+    binary = os.path.join(work, f"{name}.vvp")
     command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model", "bench"), "-o", binary]
     for name, value in sorted(parameters.items()):
         command += ["-P", f"measure_tb.{name}={value!r}"]
@@ -163,8 +166,8 @@ def compile_model(parameters, work):
     return binary
 
 
-def run_model(binary, record, vin_pk):
-    result = subprocess.run(["vvp", "-n", binary, f"+record={record}", f"+vin_pk={vin_pk!r}"],
+def run_model(binary, record, vin_pk, bursts=0):
+    result = subprocess.run(["vvp", "-n", binary, f"+record={record}", f"+vin_pk={vin_pk!r}", f"+bursts={bursts}"],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"vvp failed on {record} at {vin_pk:g} V: " + result.stderr.strip())
@@ -192,10 +195,16 @@ def main():
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
         handle.write("\n".join(SPICE_INIT) + "\n")
 
-    logs = {name: simulate(name, path, work, header, netlist) for name, path in DECKS}
+    # one single-threaded ngspice a deck, all at once, so that a lone run of the bench
+    # (a planted fault's) takes as long as its longest deck
+    with concurrent.futures.ThreadPoolExecutor(len(DECKS)) as pool:
+        runs = {name: pool.submit(simulate, name, path, work, header, netlist) for name, path in DECKS}
+        logs = {name: run.result() for name, run in runs.items()}
     parameters, detector_error = fit_parameters(logs, work)
 
-    binary = compile_model(parameters, work)
+    # gain and margins are noiseless, as on the transistors, and the noise counts errors apart
+    binary = compile_model(dict(parameters, NOISE_NV=0.0), work)
+    noisy_binary = compile_model(parameters, work, "model_noisy")
     model_gain = printed(run_model(binary, "gain", 1e-3), "gain_db")
     transistor_gain = printed(logs["ifchain"], "chain_gain_db")
 
@@ -236,6 +245,11 @@ def main():
         for amplitude_mv, margin in margins:
             handle.write(f"{amplitude_mv},{margin:.3f}\n")
 
+    noisy_errors = {}
+    for amplitude_mv in NOISY_MV:
+        output = run_model(noisy_binary, "noisy", amplitude_mv * 1e-3, NOISY_BURSTS)
+        noisy_errors[amplitude_mv] = printed(output, "noisy_bit_errors")
+
     figures = {
         "gain_error_db": abs(model_gain - transistor_gain),
         "model_gain_db": model_gain,
@@ -245,6 +259,8 @@ def main():
         "margin_3mv_mv": margin_3mv,
         "slicer_1250_mv": slicer_1250,
         "detector_fit_error_pct": 100 * detector_error,
+        "noisy_errors_1mv": noisy_errors[1.0],
+        "noisy_errors_3mv": noisy_errors[3.0],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

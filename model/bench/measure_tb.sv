@@ -27,10 +27,10 @@ module measure_tb;
         $display("gain_db = %.4f", 20.0 * $log10(amplitude / vin_pk));
     endtask
 
-    // 0 1011 at 2 Mb/s, sampled in the quiet bit and at mid-bit, as on the transistors
-    task automatic burst_record();
-        integer errors, index, expected, bit_value;
-        real margin, slice, least;
+    // 0 1011 at 2 Mb/s, sampled in the quiet bit and at mid-bit as on the transistors, in 3 us
+    task automatic burst(output integer errors, output real least, input logic show);
+        integer index, expected, bit_value;
+        real margin, slice;
         logic [4:0] word;
         word = 5'b01011;
         errors = 0;
@@ -52,24 +52,48 @@ module measure_tb;
                     margin = (expected ? 1.0e3 : -1.0e3) * slice;
                     if (margin < least) least = margin;
                     if (bit_value != expected) errors = errors + 1;
-                    $display("sample %0d %0d %.3f", index, bit_value, 1.0e3 * slice);
-                    if (index == 2) $display("slicer_1250_mv = %.3f", -1.0e3 * slice);
+                    if (show) begin
+                        $display("sample %0d %0d %.3f", index, bit_value, 1.0e3 * slice);
+                        if (index == 2) $display("slicer_1250_mv = %.3f", -1.0e3 * slice);
+                    end
                 end
             end
         join
+        #(3000 - 2250);
+    endtask
+
+    task automatic burst_record();
+        integer errors;
+        real least;
+        burst(errors, least, 1'b1);
         $display("bit_errors = %0d", errors);
         $display("margin_mv = %.3f", least);
     endtask
 
+    // bursts back to back, each sample a fresh draw of the input noise
+    task automatic noisy_record(input integer count);
+        integer errors, total;
+        real least;
+        total = 0;
+        repeat (count) begin
+            burst(errors, least, 1'b0);
+            total = total + errors;
+        end
+        $display("samples = %0d", 5 * count);
+        $display("noisy_bit_errors = %0d", total);
+    endtask
+
     initial begin
         string record;
+        integer count;
         envelope = 0.0;
         lo_level = 1.0;
         if (!$value$plusargs("vin_pk=%f", vin_pk)) $fatal(1, "no +vin_pk");
         if (!$value$plusargs("record=%s", record)) $fatal(1, "no +record");
         if (record == "gain") gain_record();
         else if (record == "burst") burst_record();
-        else $fatal(1, "unknown record %s", record);
+        else if (record == "noisy" && $value$plusargs("bursts=%d", count)) noisy_record(count);
+        else $fatal(1, "unknown record %s, or no +bursts", record);
         $finish;
     end
 

@@ -41,6 +41,15 @@ class MeasureBench(unittest.TestCase):
         self.assertGreater(characterise.printed(output, "margin_mv"), 20.0)
 
 
+    def test_noise_makes_errors(self):
+        quiet = characterise.compile_model(dict(FLAT, NOISE_NV=0.0), self.work, "quiet")
+        noisy = characterise.compile_model(dict(FLAT, NOISE_NV=3000.0), self.work, "noisy")
+        self.assertEqual(characterise.printed(characterise.run_model(quiet, "noisy", 30e-3, 4), "noisy_bit_errors"), 0)
+        output = characterise.run_model(noisy, "noisy", 30e-3, 4)
+        self.assertEqual(characterise.printed(output, "samples"), 20)
+        self.assertGreater(characterise.printed(output, "noisy_bit_errors"), 0)
+
+
 class PrintedFigures(unittest.TestCase):
 
     def test_value(self):
