@@ -3,7 +3,7 @@ CONFIG := signoff/receiver.toml
 SIM := $(SIGNOFF) sim $(CONFIG)
 RUNS := build/signoff/receiver.sim
 
-.PHONY: all rx test signoff-core signoff-receiver unit model model-params logic corr-flow plots oppoints bias-op slicer-op ifamp-op det-op mixer-schematic op-tables rx-timing ifchain layout layout-png crossings powerup clean
+.PHONY: all rx test signoff-core signoff-receiver unit slicer-mismatch model model-params logic corr-flow plots oppoints bias-op slicer-op ifamp-op det-op mixer-schematic op-tables rx-timing ifchain layout layout-png crossings powerup clean
 
 all: test
 
@@ -62,6 +62,10 @@ bias-op slicer-op ifamp-op det-op:
 
 mixer-schematic:
 	$(SIM) mixer --corner tt,ss,ff --samples 0 --schematic
+
+# the slicer's trip points over the 40 draws at ss, for the error budget's offset line
+slicer-mismatch:
+	$(SIM) slicer_op --corner ss --samples 40
 
 # tables of doc/operating_points.rst from the logs of oppoints and crossings
 op-tables:

@@ -53,12 +53,12 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - low
      - A model without the detector poles and the slicer delay settles at once and shows margin where the transistors fail.
      - The model takes the detector's two poles and the slicer delay against overdrive from block benches.
-     - Not built yet: the model is on the pending list.
+     - The model bench fits the detector's two poles on each output from AC test currents into its first loads, and the slicer's hysteresis and decision law from overdrive steps after a 300 mV overload and slow ramps, at each corner. Run in CI (model bench, model against the extracted core): at ss and 3 mV the model's slicer input at 1.25 us is 28.6 mV against rx_burst's 27.4 mV, its least margins at 3 mV are 26.4, 28.6 and 23.2 mV against the transistors' 25.0, 27.4 and 22.2 mV at tt, ss and ff, and at 1 mV and tt 13.0 mV against 13.2 mV.
    * - R9
      - low
      - The correlator with addr 0x0000 and no carrier wakes 16 bits after reset, and the winner of clear against a match in one cycle was not stated.
      - wake needs a mark sampled since reset or clear, and a match in the cycle of clear wins.
-     - Not built yet: the correlator is on the pending list, with these cases in its description.
+     - logic in CI (the correlator's testbench around the model fitted at ss, checked against a reference on every clock): 16'h0000 over 40 quiet bits never wakes, 16'h0000 after one mark and sixteen spaces wakes, clear in the match cycle leaves wake set, and clear after wake clears it, with 0 failed checks of 1,325. The reset test found no unknown output in 200 cycles.
    * - R10
      - low
      - Adding a root-2 image factor on top of referring through (2/pi) gm RL counts the image band twice.
@@ -73,7 +73,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - The port table does not say whether addr[15] or addr[0] is the first bit on air, so a correlator and a transmitter can disagree while a bench written with the RTL passes.
      - addr[15] is the first bit received. The correlator's bench must check this with a fixed, asymmetric sequence typed out in time order (addr = 16'hB000 keyed as 1011 and then twelve spaces).
-     - Not built yet: the rule is in the correlator's pending row.
+     - logic in CI: the case "B000 in time order" keys 1, 0, 1, 1 and twelve spaces, one bit a period, and must wake, and every single-bit neighbour of 16'hB5A3 must not. The planted fault kw_corr_bit_order, which shifts the record the other way, fails logic_bench (CI faults).
    * - F1
      - high
      - Block benches fed IBIAS from ideal 5 uA sources, while kw_bias gives 3.92 uA at ss and 6.80 uA at ff, 1.4 V. ifchain loaded kw_if2 with a copy of a detector input, and detslicer used the loaded 437.5 mV at ss as an open-circuit amplitude, so the detector's pins saw about 365 mV against 253.6 mV in rx_burst's own chain. The gain from the mixer input to kw_if2's output spread 3.1 dB over tt, ss and ff, because the IF pairs (nfet_01v8, L 0.5 um) did not follow the bias unit's current density.

@@ -132,3 +132,29 @@ Bench errors
 Several decks failed before they measured anything: vectors read after a second analysis had replaced the plot, a save placed after .noise, the scalar onoise taken as a density, a test source with its phase reversed, a DC sweep of a latch that lost its state at every point (the trip points are now read from a slow transient triangle), vectors of rx_burst that were not saved before they were measured, and a comparison written with > in a let line, which ngspice reads as a redirection (the decks use gt and lt).
 
 The first benches of the blocks fed IBIAS from ideal 5 uA sources, while kw_bias gives 3.92 uA at ss and 6.80 uA at ff, 1.4 V, so every block figure held at 5 uA only. With kw_bias, the mixer's gain at ss is 12.06 dB, against 13.6 dB from the ideal source. The IF bench loaded kw_if2 with a copy of a detector input, and its loaded output was then used as an open-circuit source behind the detector. Every block bench now takes its bias from kw_bias and loads each block with its real next stage, and detslicer takes kw_if2's Thevenin equivalent from ifchain. rx_burst's calibration ran `ac lin 1 {frf} {frf}` inside .control, where braces are not expanded, and the threshold source was fed from ground, outside the measured supply.
+
+Detector saturation in the model
+--------------------------------
+
+The first model of the detector saturated its square law as STEP_MAX tanh(K v^2 / STEP_MAX), with K from the smallest tone and STEP_MAX from the largest. Between 150 and 350 mV at the pins it put the step 12 to 19% above the simulated one at ss, and the 3 mV burst reaches the pins at 234 mV. The form K v^2 / (1 + K v^2 / STEP_MAX), fitted at the same two points, is within 4.1% of every simulated step at ss (model bench, detector run, schematic).
+
+Slicer hysteresis from the overdrive steps
+------------------------------------------
+
+Fitting the decision law T0 + Q / (v - HYST) to the three overdrive steps alone gave a hysteresis of 2.2 mV at ss, well under the design's 5 mV, because the law is not exact after an overload. The slicer run now adds two ramps of 10 mV/us, whose trip points lag the true ones by sqrt(2 Q r) + r T0 under the same law. HYST is found from the ramps with T0 and Q from the steps, and is 3.5 mV at ss (model bench, slicer run, schematic).
+
+Model noise in its gain and margins
+-----------------------------------
+
+The first model bench ran its gain and margin records with the input-referred noise switched on, so the printed gain error and sensitivity carried one draw of the model's noise. At tt the gain error read 0.220 dB and the sensitivity 0.938 mV. These records now run noiseless, as the transistor benches do, which gives 0.017 dB and 0.958 mV at tt (signoff sim, model), and the noise is counted apart over 40 bursts at 1 and 3 mV.
+
+Model slicer restarted by the detector's ripple
+-----------------------------------------------
+
+The first slicer model cleared its overdrive integral whenever the overdrive went negative. Near the edge of decoding, the detector's 40 MHz ripple swings DET - REF across the trip point every cycle, so the integral could not build up on a small mean overdrive. The integral now falls with negative overdrive and stops at zero. The steps and ramps that the fit uses are monotonic, so the fitted parameters did not change, and the sensitivity moved from 0.958 to 0.931 mV at tt and from 1.068 to 1.016 mV at ff (make model). A 1 mV burst at ff is still missed, because the mean of DET - REF in a mark stays close to the trip point there.
+
+CI over its 30 minutes
+----------------------
+
+The first whole CI run with the model bench, the correlator's bench and its flow took 30 min 37 s. The receiver's rows took 1,706 s on 8 cores and its faults 103 s, most of them the model bench run once for the kw_if2 fault with its six decks in series. The model bench now runs its decks side by side, the core's configuration runs beside the receiver's, and lo_start uses a 50 ps step cap. At 50 ps lo_start gave the same settling time as at 25 ps (0.6109 us in the slowest draw at ss, and 0 at tt and ss), with its final values within 0.02 mV, in about 60% of the time (ngspice on copies of the CI decks).
+

@@ -5,6 +5,10 @@ cd "$(dirname "$0")/.."
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}"
 : "${PDK_ROOT:?PDK_ROOT must name the PDK folder}"
 
+# The stock makefile breaks under a parent make's jobserver (make test runs two
+# configurations with -j2), so it starts without one.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 work="$(realpath -m "${SIGNOFF_DIR:-build/flow}")"
 mkdir -p "$work"
 

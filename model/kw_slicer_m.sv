@@ -13,15 +13,17 @@ module kw_slicer_m #(
     output logic out
 );
 
-    // Past a trip point the overdrive is integrated, and the decision is taken when the
+    // The overdrive past a trip point is integrated, and the decision is taken when the
     // integral reaches Q and shows T0 later, so a step of overdrive v decides in T0 + Q/v.
+    // The integral also falls with negative overdrive, down to zero, so that the detector's
+    // 40 MHz ripple about a small mean overdrive does not restart it every cycle.
     real diff, overdrive, charge = 0.0;
     logic decided = 1'b0;
     always @(posedge tick) begin
         diff = inp - inn - OFFSET;
         overdrive = decided ? -HYST - diff : diff - HYST;
-        if (overdrive > 0.0) charge = charge + overdrive * DT;
-        else charge = 0.0;
+        charge = charge + overdrive * DT;
+        if (charge < 0.0) charge = 0.0;
         if (charge >= Q) begin
             decided <= ~decided;
             charge = 0.0;

@@ -30,6 +30,7 @@ Each block is one hand-written SPICE subcircuit in circuits/ with the kit's devi
 | kw_det | VDD VSS INP INN ITH DET REF IBIAS | MIM couplers, square-law pair and replica pair on one 40 uA tail in an isolated p-well, replica gates coupled from copies of kw_if2's load so that they follow supply ripple, equal res_high_po loads, two matched RC sections on each output, ITH mirrored 10 to 1 into the replica's load |
 | kw_slicer | VDD VSS INP INN OUT IBIAS | NMOS pair on a 20 uA tail under lvt diode loads with a cross-coupled pair 1.25 times the diodes (about 5 mV of hysteresis each side), second stage, rail-to-rail buffer. OUT is high when INP is above INN |
 | kw_rx | VDD VSS RFP RFN LOP LON ITH DOUT | The chain, with estimated wire loads between blocks. The slicer's INP is REF and INN is DET |
+| kw_corr | clk rst_n din addr[15:0] clear wake | The correlator in rtl/kw_corr.sv: reset and din synchronisers, a 16-bit record with addr[15] as the first bit received, a guard that needs one mark since reset or clear, and wake held until clear, with a match in the cycle of clear winning |
 
 ITH takes about 17 uA from a source with 1 Mohm in parallel. The detector mirrors a tenth of it into the replica's load, which sets the threshold step of about 25 mV.
 
@@ -46,6 +47,12 @@ kw_bias, kw_mixer and kw_if1 are drawn by layout/core.py, a klayout.db script th
 The three cells take 70,379 um^2. Each has zero DRC errors in KLayout and in Magic and an LVS match (CI, signoff/core.toml). kw_if1 grew from about 16,700 um^2 when its tail was cascoded, mostly for the two 1 Mohm filter resistors and the four gate capacitors. Every bench of signoff/receiver.toml simulates these three cells from their extracted netlists (capacitance only), and kw_if2, kw_det and kw_slicer from their schematics with estimated wire loads.
 
 ![drawn core](doc/core_layout.png)
+
+## Model and correlator
+
+model/ holds a real-number SystemVerilog model of the chain, one module a block, sampled every 0.5 ns and run in Icarus: the mixer's conversion gain and its droop with the LO level, each IF stage's gain, coupling corner, output pole and limiting, the detector's square law with its saturation and two poles on each of DET and REF, the threshold step, and the slicer's hysteresis and its decision time against overdrive, with the input-referred noise as a seeded source. The model bench (model/characterise.py, a command bench of signoff/receiver.toml) simulates the blocks at each corner through signoff's netlists, fits every parameter (model/fit.py), and compares the model's gain from the mixer input to kw_if2's output at 20 MHz with the transistors'. It also sweeps the 1011 burst against the carrier amplitude, which the transistors are too slow to do in CI. The parameters, their fits and the curves are in doc/datasheet.rst, and the budget from 3 mV to the slicer's margin in doc/error_budget.rst.
+
+The correlator's testbench (benches/logic/correlator_tb.sv) drives kw_corr from the model's slicer output, with the model's parameters fitted at ss (model/parameters_ss.txt, written by `make model-params`), and checks wake on every clock against a reference of the keyed bits. Its cases are 16'hB000 keyed as 1011 and twelve spaces in time order, 16'h0000 over 40 quiet bits, 16'h0000 after one mark, clear in the match cycle and after wake, a 15-bit partial address, every single-bit neighbour of 16'hB5A3, and 20 seeded random addresses, each followed by a different random word, at 1.2 to 4 times the model's sensitivity with the model's noise on. A second testbench checks wake for X or Z on every clock after reset. flow/run.sh takes kw_corr through the stock OpenROAD flow on sky130hd and times it at ss_100C_1v40 and ff_n40C_1v95 with a 5% derate.
 
 ## Results
 
@@ -67,12 +74,16 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 | Settling of DET - REF after the LO starts (own) | at most 1 us | 0 us, DET - REF stays within 1.2 mV | tt, ss, ff | extracted core | CI, lo_start |
 | The same over 40 mismatch draws (own) | at most 1 us in every draw | 0.611 us at most | ss | extracted core | CI, lo_start |
 | Slicer decision at 10 mV after a 300 mV overload (own) | at most 50 ns | 36.9 ns at most (ss) | tt, ss, ff | schematic of kw_det and kw_slicer | CI, detslicer |
-| Model against transistors | within 1.5 dB | not built | | | |
-| Correlator bench, reset test and flow | | not built | | | |
+| Model against transistors, gain from mixer input to kw_if2 output at 20 MHz | within 1.5 dB | 0.017 dB (tt), 0.018 dB (ss), 0.020 dB (ff) | tt, ss, ff | model, and extracted core | CI, model |
+| Correlator bench around the model, failed checks | 0 | 0 of 1,325 | model at ss | RTL | CI, logic |
+| Unknown outputs after reset in Icarus | 0 | 0 of 200 cycles | | RTL | CI, logic |
+| Routing violations of the correlator | 0 | 0 | sky130hd | routed | CI, flow |
+| Setup and hold slack, ss_100C_1v40 and ff_n40C_1v95, 5% derate | 0 ns or more | 395.6 ns setup (slow), 0.219 ns hold (fast) | sky130hd | routed | CI, flow |
+| Least carrier that the model decodes (own) | at most 1 mV | 0.931 mV | tt | model | CI, model |
 
 The supply power is 0.403 mW at ss and 0.913 mW at ff with the 3 mV burst (CI, rx_burst). The noise row is a stretch row and gates nothing. It read 10.98 nV/rtHz on the schematic in the CI run before the core was drawn. The bench refers the output noise through the conversion gain, and the extracted mixer's gain is 0.8 dB below its schematic's at tt.
 
-The rows marked as the project's own are in signoff/receiver.toml, outside the locked limits.
+The rows marked as the project's own are in signoff/receiver.toml, outside the locked limits. Four planted faults, each a patch in tests/faults/ applied to a copy, must fail their rows in CI: startup_never_injects (bias_startup), if2_load_half (model_sensitivity, through the model's fit of kw_if2), kw_corr_bit_order (logic_bench), and, in signoff/core.toml, quad_half_on_lon (LVS of kw_mixer). Each was caught in the CI run.
 
 The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI run are below, with the extracted core in rx_burst and lo_start and the schematic of kw_det and kw_slicer in detslicer:
 
@@ -82,7 +93,7 @@ The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI r
 | Detector and slicer resolved | 23.2 mV at the slicer input | 7 | 23.5 mV (draw 40) |
 | Settling after the LO starts | 0.389 us under the limit (0.611 us) | 12 | 0.392 us (draw 23) |
 
-At the corner crossings that the specification's ranges allow, rx_burst at 3 mV decoded 1011 with a least margin of 20.3 mV at ss, 0 C, 1.4 V with low passives and 28.8 mV at ff, 70 C, 1.4 V with high passives (make crossings, extracted core). The operating points at the corners and crossings are in doc/operating_points.rst, the review cases in doc/design_review.rst, and the design failures in doc/failures.rst. What is not met or not built yet is listed in signoff/pending.
+At the corner crossings that the specification's ranges allow, rx_burst at 3 mV decoded 1011 with a least margin of 20.3 mV at ss, 0 C, 1.4 V with low passives and 28.8 mV at ff, 70 C, 1.4 V with high passives (make crossings, extracted core). The operating points at the corners and crossings are in doc/operating_points.rst, the review cases in doc/design_review.rst, and the design failures in doc/failures.rst. signoff/pending, the list of what is not met or not built, is empty. The noise row is a stretch row and is missed, as stated above.
 
 The slicer's decision time meets its row at the nominal draw only. Over the 40 draws at ss (CI, detslicer, schematic of kw_det and kw_slicer) the decision time at 10 mV overdrive is within 50 ns in 20 draws and 50 to 127 ns in 14. In the other 6 draws the slicer does not trip at 10 mV at all, because that draw's offset and hysteresis together exceed 10 mV, and it trips only at the next 300 mV step. Every draw still resolves the keyed tone, and after a mark the first slicer's output falls at least 125 ns before the space sample (draw 27).
 
@@ -94,14 +105,14 @@ The LO must run before a burst can be decoded. When the LO starts, the mixer's o
 
 ## Use
 
-The project needs the `signoff` command, ngspice, Magic and the SKY130 kit under $PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs the `signoff` command, ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3, and the SKY130 kit under $PDK_ROOT. `make plots` also needs matplotlib. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 ```
 make rx      # whole receiver at typical, 1 mV burst, prints the five sampled bits
 make test    # the checks that CI runs, then the open items
 ```
 
-`make oppoints` runs the operating-point benches whose results are in doc/operating_points.rst, `make crossings` runs them and the 3 mV burst at the corner crossings, `make op-tables` prints that document's tables from the two runs' logs, `make powerup` times the chain's power-up, `make ifchain` measures the kw_if2 output at ss from 3 mV that the detslicer bench uses, and `make rx-timing` times one rx_burst run at ss.
+`make model` runs the model bench at tt, ss and ff, `make model-params` rewrites model/parameters_ss.txt from it, `make logic` runs the correlator's testbench and reset test, `make corr-flow` the correlator's flow, `make unit` the short tests of the fitting, measuring and flow-reading code, `make slicer-mismatch` the slicer's trip points over the 40 draws at ss, and `make plots` draws doc/plots/ from the last `signoff run`. `make oppoints` runs the operating-point benches whose results are in doc/operating_points.rst, `make crossings` runs them and the 3 mV burst at the corner crossings, `make op-tables` prints that document's tables from the two runs' logs, `make powerup` times the chain's power-up, `make ifchain` measures the kw_if2 output at ss from 3 mV that the detslicer bench uses, and `make rx-timing` times one rx_burst run at ss.
 
 Each bench in benches/ is a plain ngspice deck that signoff runs at every corner of its rows. While designing, one bench runs at one corner with `signoff sim signoff/receiver.toml BENCH --corner tt`.
 
