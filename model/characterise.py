@@ -98,7 +98,8 @@ def fit_parameters(logs, work):
         parameters[f"{stage}_F_LP"] = f_lp
 
     # both if stages are the same pair at the same tail current, so one limit level,
-    # found from kw_if2's output at 3 mV against the small-signal chain gain
+    # found from kw_if2's output at 3 mV against the small-signal chain gain; a chain
+    # that does not compress at 3 mV is taken as linear, with a limit of 10 V
     small_gain = 10 ** (printed(logs["ifchain"], "chain_gain_db") / 20)
     rf_pk = printed(logs["ifchain"], "rf_pk_mv") * 1e-3
     pins_pk = printed(logs["ifchain"], "if_pins_pk_mv") * 1e-3
