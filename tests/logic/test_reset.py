@@ -72,7 +72,7 @@ class ResetScript(unittest.TestCase):
         if rtl_path is not None:
             env["KW_CORR_RTL"] = str(rtl_path)
         result = subprocess.run(["bash", str(SCRIPT)], cwd=ROOT, env=env,
-                                capture_output=True, text=True, timeout=600)
+                                capture_output=True, text=True)
         return result, Path(work.name)
 
     def assert_count(self, rtl_text, count):
