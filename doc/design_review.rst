@@ -43,7 +43,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - 44 rx_burst runs of 130,000 to 260,000 points take 12 to 24 minutes, so the whole run misses the 30 minute aim.
      - TMAX of 25 ps, few saved nodes, faults aimed at short benches only.
-     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 25 min 14 s on 8 cores, with rx_burst's 44 runs at 6,905 s of ngspice time (longest 203 s) and lo_start's 43 runs at 2,571 s with a 50 ps step cap, recorded in the README. The first run with the model, the correlator and its flow took 30 min 37 s, and the changes that brought it under 30 minutes are in doc/failures.rst.
+     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 25 min 39 s on 8 cores, with rx_burst's 44 runs at 7,098 s of ngspice time (longest 202 s) and lo_start's 43 runs at 2,513 s with a 50 ps step cap, recorded in the README. The first run with the model, the correlator and its flow took 30 min 37 s, and the changes that brought it under 30 minutes are in doc/failures.rst.
    * - R7
      - low
      - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.

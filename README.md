@@ -118,4 +118,4 @@ Each bench in benches/ is a plain ngspice deck that signoff runs at every corner
 
 ## Run time
 
-The last CI run of `.ci/run` on a clean clone, with an empty HOME, took 25 min 14 s of wall time on 8 cores and ended SIGNOFF PASS for signoff/core.toml and for signoff/receiver.toml, with signoff/pending empty. The receiver's rows took 1,442 s and its three faults' reruns 69 s, and the core's configuration ran beside them. The longest bench is rx_burst, whose 44 runs took 6,905 s of ngspice time (the longest single run 203 s, a mismatch draw at ss), then lo_start, whose 43 runs took 2,571 s (the longest 66 s) at a 50 ps step cap, and detslicer with 1,215 s. The model bench took 222 s over its three corners, the correlator's flow 54 s and its testbenches 14 s. rx_burst simulates the extracted core, which made one run at ss about twice as long as with the schematic core (164 s in CI, against 91.5 s from `make rx-timing` before the core was drawn). The run before these changes to the run time took 30 min 37 s (doc/failures.rst).
+The last CI run of `.ci/run` on a clean clone, with an empty HOME, took 25 min 39 s of wall time on 8 cores and ended SIGNOFF PASS for signoff/core.toml and for signoff/receiver.toml, with signoff/pending empty. The receiver's rows took 1,471 s and its three faults' reruns 65 s, and the core's configuration ran beside them. The longest bench is rx_burst, whose 44 runs took 7,098 s of ngspice time (the longest single run 202 s, a mismatch draw at ss), then lo_start, whose 43 runs took 2,513 s (the longest 71 s) at a 50 ps step cap, and detslicer with 1,291 s. The model bench took 245 s over its three corners, the correlator's flow 66 s and its testbenches 14 s. rx_burst simulates the extracted core, which made one run at ss about twice as long as with the schematic core (156 s in CI, against 91.5 s from `make rx-timing` before the core was drawn). The run before these changes to the run time took 30 min 37 s (doc/failures.rst), and every figure of the run before this one, on the same design, was the same.
