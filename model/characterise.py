@@ -158,8 +158,8 @@ def write_curves(work, parameters, frequencies, rows, points):
 def compile_model(parameters, work, name="model"):
     binary = os.path.join(work, f"{name}.vvp")
     command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model", "bench"), "-o", binary]
-    for name, value in sorted(parameters.items()):
-        command += ["-P", f"measure_tb.{name}={value!r}"]
+    for parameter, value in sorted(parameters.items()):
+        command += ["-P", f"measure_tb.{parameter}={value!r}"]
     command += [os.path.join(ROOT, "model", source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -175,9 +175,15 @@ def run_model(binary, record, vin_pk, bursts=0):
     return result.stdout
 
 
+def decoding_margin(output):
+    """Least margin of a burst record, or no more than zero when a sample was wrong."""
+    margin = printed(output, "margin_mv")
+    return margin if printed(output, "bit_errors") == 0 else min(margin, 0.0)
+
+
 def printed_as(name):
     """The printed name of a parameter, with its unit, and the scale to that unit."""
-    if re.search(r"_F\d?(_HP|_LP)?$|_F_HP$|_F_LP$", name):
+    if re.search(r"_F\d?(_HP|_LP)?$", name):
         return name.lower() + "_mhz", 1e-6
     if name in ("SLC_HYST", "SLC_OFFSET", "DET_V_TH", "DET_STEP_MAX", "IF_V_LIM"):
         return name.lower() + "_mv", 1e3
@@ -213,14 +219,12 @@ def main():
     margins = []
     for amplitude_mv in SWEEP_MV:
         output = run_model(binary, "burst", amplitude_mv * 1e-3)
-        errors = printed(output, "bit_errors")
-        margin = printed(output, "margin_mv")
-        margins.append((amplitude_mv, margin if errors == 0 else min(margin, 0.0)))
+        margins.append((amplitude_mv, decoding_margin(output)))
         if amplitude_mv == 3.0:
             slicer_1250 = printed(output, "slicer_1250_mv")
-            margin_3mv = margin
+            margin_3mv = printed(output, "margin_mv")
         if amplitude_mv == 1.0:
-            margin_1mv = margin
+            margin_1mv = printed(output, "margin_mv")
     passing = [amplitude for amplitude, margin in margins if margin > 0]
     failing = [amplitude for amplitude, margin in margins if margin <= 0]
     if not passing or not failing or max(failing) > min(passing):
@@ -228,8 +232,7 @@ def main():
     low, high = max(failing), min(passing)
     for _ in range(8):
         middle = math.sqrt(low * high)
-        output = run_model(binary, "burst", middle * 1e-3)
-        if printed(output, "bit_errors") == 0 and printed(output, "margin_mv") > 0:
+        if decoding_margin(run_model(binary, "burst", middle * 1e-3)) > 0:
             high = middle
         else:
             low = middle

@@ -64,6 +64,20 @@ class PrintedFigures(unittest.TestCase):
             characterise.printed("gain_db = 12.5dB\n", "gain_db")
 
 
+class DecodingMargin(unittest.TestCase):
+
+    def test_clean_burst_keeps_its_margin(self):
+        self.assertEqual(characterise.decoding_margin("bit_errors = 0\nmargin_mv = 5.5\n"), 5.5)
+
+    def test_wrong_sample_caps_the_margin_at_zero(self):
+        self.assertEqual(characterise.decoding_margin("bit_errors = 1\nmargin_mv = 5.5\n"), 0.0)
+        self.assertEqual(characterise.decoding_margin("bit_errors = 2\nmargin_mv = -3.0\n"), -3.0)
+
+    def test_missing_count(self):
+        with self.assertRaises(characterise.BenchError):
+            characterise.decoding_margin("margin_mv = 5.5\n")
+
+
 class DeckText(unittest.TestCase):
 
     def test_includes_after_the_title(self):
