@@ -45,13 +45,19 @@ module kw_corr (
         if (!reset_n) marked <= 1'b0;
         else          marked <= (marked & ~clear) | bit_in;
 
-    // wake flag, a match beats clear
-    logic match;
+    // wake flag
+    // a match beats clear only on the edge after it first holds, so that a clear
+    // still ends wake while an address such as 16'hFFFF under a carrier keeps matching
+    logic match, matched;
 
     assign match = marked && (received == addr);
 
     always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) matched <= 1'b0;
+        else          matched <= match;
+
+    always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) wake <= 1'b0;
-        else          wake <= match | (wake & ~clear);
+        else          wake <= (match & ~matched) | (wake & ~clear);
 
 endmodule

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # the correlator's self-checking bench around the model, with the model fitted at ss
 set -euo pipefail
+cd "$(dirname "$0")/../.."
 
 work="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$work"
