@@ -201,6 +201,22 @@ def slicer(decisions, ramp):
     return hysteresis, offset, t0, q
 
 
+def slicer_fit_error(decisions, hysteresis, t0, q):
+    """Worst relative error of T0 + Q/(v - H) against every simulated rise and fall time."""
+    if not decisions:
+        raise FitError("no overdrive steps to compare")
+    worst = 0.0
+    for overdrive, rise, fall in decisions:
+        if overdrive <= hysteresis:
+            raise FitError(f"an overdrive of {overdrive:g} V does not pass the trip point")
+        model = t0 + q / (overdrive - hysteresis)
+        for simulated in (rise, fall):
+            if simulated <= 0:
+                raise FitError(f"decision time {simulated:g} s at {overdrive:g} V is not positive")
+            worst = max(worst, abs(model / simulated - 1))
+    return worst
+
+
 def limit_level(small_gain, amplitude_in, amplitude_out, points=200):
     """Output limit V of V tanh(g v / V) whose fundamental gives amplitude_out at amplitude_in."""
     linear = small_gain * amplitude_in

@@ -2,16 +2,15 @@ kw_det step against the 20 MHz amplitude at its pins, and its output poles
 
 .include circuits/kw_ifamp.spice
 
-* source as kw_if2 drives the pins at ss: 33 kohm differential from its output common mode
-.param rif_diff = 33.0e3
-.param vif_cm = {0.930 + vdd - 1.4}
+* source as kw_if2 drives the pins: rif_diff and vif_cm are set by the model bench from the
+* ifchain deck's run at the same corner
 .param fif = 20e6
 .csparam fif = {fif}
 
 * supply, bias block and threshold
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-xbias vdd 0 ibmix ibif1 ibif2 ibdet ibslc kw_bias
+xbias vdd 0 ibmix ibif1 ibif2 ibdet ibslc vdd fast kw_bias
 ith vdd th 17u
 rth vdd th 1meg
 cw_ibdet ibdet 0 60f
@@ -27,8 +26,8 @@ rifn srcn inn {rif_diff/2}
 cw_inp inp 0 20f
 cw_inn inn 0 20f
 
-xdet vdd 0 inp inn th det ref ibdet kw_det
-xslc vdd 0 ref det out ibslc kw_slicer
+xdet vdd 0 inp inn th det ref ibdet vdd fast kw_det
+xslc vdd 0 ref det out ibslc vdd kw_slicer
 cw_det det 0 10f
 cw_ref ref 0 10f
 cout out 0 5f

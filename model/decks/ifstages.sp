@@ -5,7 +5,7 @@ kw_if1 and kw_if2 small-signal gain from 10 kHz to 1 GHz, each loaded by its nex
 * supply and bias
 vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
-xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc vdd fast kw_bias
 cw_ib_mix ib_mix 0 30f
 cw_ib_if1 ib_if1 0 40f
 cw_ib_if2 ib_if2 0 50f
@@ -13,14 +13,14 @@ cw_ib_det ib_det 0 60f
 cw_ib_slc ib_slc 0 60f
 
 * quiet mixer with the lo held, lop high, so its load sets kw_if1's source
-xmix vdd 0 0 0 vdd 0 ifp ifn ib_mix kw_mixer
+xmix vdd 0 0 0 vdd 0 ifp ifn ib_mix fast kw_mixer
 iacp 0 ifp dc 0 ac 0.5u
 iacn 0 ifn dc 0 ac 0.5u 180
 
 * the chain after the mixer, as kw_rx joins it
-xamp vdd 0 ifp ifn outp outn ib_if1 ib_if2 kw_ifamp
-xdet vdd 0 outp outn th det ref ib_det kw_det
-xslc vdd 0 ref det dout ib_slc kw_slicer
+xamp vdd 0 ifp ifn outp outn ib_if1 ib_if2 fast kw_ifamp
+xdet vdd 0 outp outn th det ref ib_det vdd fast kw_det
+xslc vdd 0 ref det dout ib_slc vdd kw_slicer
 ith vdd th 17u
 rth vdd th 1meg
 cw_ifp ifp 0 15f

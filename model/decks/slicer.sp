@@ -2,16 +2,17 @@ kw_slicer trip points, and decision time against overdrive after a 300 mV overlo
 
 .include circuits/kw_ifamp.spice
 
-* supply, bias block, and a quiet detector that sets the input common mode
+* supply, bias block, and a quiet detector at kw_if2's output common mode (vif_cm, set by
+* the model bench from this corner's ifchain run) that sets the input common mode
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 1
-xbias vdd 0 ibmix ibif1 ibif2 ibdet ibslc kw_bias
+xbias vdd 0 ibmix ibif1 ibif2 ibdet ibslc vdd fast kw_bias
 ith vdd th 17u
 rth vdd th 1meg
 cw_ibdet ibdet 0 60f
 cw_ibslc ibslc 0 60f
-vcm incm 0 {0.930 + vdd - 1.4}
-xdet vdd 0 incm incm th det ref ibdet kw_det
+vcm incm 0 {vif_cm}
+xdet vdd 0 incm incm th det ref ibdet vdd fast kw_det
 
 * INP - INN from two sources about the detector's quiet common mode, each carrying half
 * of the difference. Each pair of steps overloads by 300 mV of one sign for 200 ns and
@@ -24,7 +25,7 @@ vdiff diff 0 pwl(0 -150m 0.2u -150m 0.202u 5m 0.5u 5m 0.502u 150m 0.7u 150m 0.70
 + 3.002u -10m 3.3u -10m 6.3u 5m 6.302u 10m 6.6u 10m 9.6u -5m)
 einp inp quiet diff 0 1
 einn quiet inn diff 0 1
-xslc vdd 0 inp inn out ibslc kw_slicer
+xslc vdd 0 inp inn out ibslc vdd kw_slicer
 cout out 0 5f
 
 .control

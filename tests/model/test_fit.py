@@ -87,6 +87,63 @@ class DetectorFit(unittest.TestCase):
             fit.detector(points)
 
 
+class DetectorFitError(unittest.TestCase):
+
+    def points(self, errors):
+        amplitudes = [0.015, 0.04, 0.08, 0.15, 0.25, 0.35, 0.55]
+        steps = [fit.square_law_mean(10.0, 0.9, a) for a in amplitudes]
+        return [(0.0, 0.028)] + [(a, 0.028 - step * (1 + errors.get(a, 0.0))) for a, step in zip(amplitudes, steps)]
+
+    def test_known_error_of_one_tone(self):
+        worst = fit.detector(self.points({0.15: 0.25}))[3]
+        self.assertAlmostEqual(worst, 1 - 1 / 1.25, delta=0.005)
+
+    def test_worst_of_two_in_either_order(self):
+        for errors in ({0.08: 0.05, 0.25: -0.1}, {0.08: -0.1, 0.25: 0.05}):
+            points = self.points(errors)
+            with self.subTest(errors=errors):
+                self.assertAlmostEqual(fit.detector(points)[3], 1 / 0.9 - 1, delta=0.005)
+                reordered = [points[0]] + list(reversed(points[1:]))
+                self.assertAlmostEqual(fit.detector(reordered)[3], 1 / 0.9 - 1, delta=0.005)
+
+
+class SlicerFitError(unittest.TestCase):
+
+    def decisions(self, t0, q, hysteresis, scale=None):
+        scale = scale or {}
+        return [(v, (t0 + q / (v - hysteresis)) * scale.get(v, 1.0), t0 + q / (v - hysteresis))
+                for v in (0.01, 0.02, 0.04)]
+
+    def test_exact_fit(self):
+        self.assertAlmostEqual(fit.slicer_fit_error(self.decisions(7e-9, 2e-10, 4e-3), 4e-3, 7e-9, 2e-10), 0.0,
+                               places=9)
+
+    def test_charge_off_by_two(self):
+        decisions = self.decisions(7e-9, 2e-10, 4e-3)
+        error = fit.slicer_fit_error(decisions, 4e-3, 7e-9, 4e-10)
+        self.assertAlmostEqual(error, (7e-9 + 4e-10 / 6e-3) / (7e-9 + 2e-10 / 6e-3) - 1, places=6)
+
+    def test_worst_of_two_in_either_order(self):
+        for scale in ({0.01: 1.1, 0.04: 0.8}, {0.01: 0.8, 0.04: 1.1}):
+            decisions = self.decisions(7e-9, 2e-10, 4e-3, scale)
+            with self.subTest(scale=scale):
+                self.assertAlmostEqual(fit.slicer_fit_error(decisions, 4e-3, 7e-9, 2e-10), 1 / 0.8 - 1, places=6)
+                self.assertAlmostEqual(fit.slicer_fit_error(list(reversed(decisions)), 4e-3, 7e-9, 2e-10),
+                                       1 / 0.8 - 1, places=6)
+
+    def test_falling_edge_counts(self):
+        decisions = [(v, rise, fall * 1.3) for v, rise, fall in self.decisions(7e-9, 2e-10, 4e-3)]
+        self.assertAlmostEqual(fit.slicer_fit_error(decisions, 4e-3, 7e-9, 2e-10), 1 - 1 / 1.3, places=6)
+
+    def test_unusable_steps_fail(self):
+        with self.assertRaises(fit.FitError):
+            fit.slicer_fit_error([], 4e-3, 7e-9, 2e-10)
+        with self.assertRaises(fit.FitError):
+            fit.slicer_fit_error([(0.003, 30e-9, 30e-9)], 4e-3, 7e-9, 2e-10)
+        with self.assertRaises(fit.FitError):
+            fit.slicer_fit_error([(0.01, -1.0, 30e-9)], 4e-3, 7e-9, 2e-10)
+
+
 class SlicerFit(unittest.TestCase):
 
     def data(self, hysteresis, offset, t0, q, rate=1e4):

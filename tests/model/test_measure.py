@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -85,6 +86,85 @@ class DeckText(unittest.TestCase):
         lines = text.splitlines()
         self.assertEqual(lines[:3], ["title line", ".include /h.spice", ".include /n.spice"])
         self.assertTrue(lines[3].endswith("circuits/kw_ifamp.spice") and lines[3].split()[1].startswith("/"))
+
+    def test_parameters_after_the_netlist(self):
+        text = characterise.deck_text("title line\n.end\n", "/h.spice", "/n.spice", {"vif_cm": 0.93, "rif_diff": 33e3})
+        self.assertEqual(text.splitlines()[3:6], [".param rif_diff = 33000.0", ".param vif_cm = 0.93", ".end"])
+
+
+class SourceParameters(unittest.TestCase):
+
+    def test_known_source(self):
+        source = characterise.source_parameters("rout_kohm = 33.086\nvout_cm = 0.93005\n")
+        self.assertEqual(source, {"rif_diff": 33086.0, "vif_cm": 0.93005})
+
+    def test_missing_line(self):
+        with self.assertRaises(characterise.BenchError):
+            characterise.source_parameters("rout_kohm = 33.086\n")
+
+
+class CommittedParameters(unittest.TestCase):
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_read(self):
+        path = self.write("# generated\nDET_K = 9.5\n\nSLC_HYST = 0.0035\n")
+        self.assertEqual(characterise.read_parameters(path), {"DET_K": 9.5, "SLC_HYST": 0.0035})
+
+    def test_unreadable_files(self):
+        for text in ("", "# only a comment\n", "DET_K 9.5\n", "DET_K = nine\n", "DET_K = 9.5\nDET_K = 9.6\n"):
+            with self.subTest(text=text):
+                with self.assertRaises(characterise.BenchError):
+                    characterise.read_parameters(self.write(text))
+        with self.assertRaises(characterise.BenchError):
+            characterise.read_parameters("/nonexistent/parameters_ss.txt")
+
+    def test_gain_in_db_against_two_percent_of_the_gain(self):
+        self.assertAlmostEqual(characterise.drift("IF1_GAIN_DB", 14.0 + 20 * math.log10(1.02), 14.0), 1.0, places=6)
+        self.assertAlmostEqual(characterise.drift("IF1_GAIN_DB", 14.0 - 20 * math.log10(2), 14.0), 25.0, places=6)
+
+    def test_relative_parameters(self):
+        self.assertAlmostEqual(characterise.drift("DET_F1", 5.05e6, 5e6), 0.5, places=6)
+        self.assertAlmostEqual(characterise.drift("SLC_Q", 1e-10, 2e-10), 25.0, places=6)
+
+    def test_levels_near_zero_against_a_fifth_of_a_millivolt(self):
+        self.assertAlmostEqual(characterise.drift("SLC_OFFSET", 0.1e-3, -0.1e-3), 1.0, places=6)
+        self.assertAlmostEqual(characterise.drift("SLC_HYST", 3.5e-3, 3.55e-3), 0.25, places=6)
+
+    def test_unknown_or_zero_fails(self):
+        with self.assertRaises(characterise.BenchError):
+            characterise.drift("DET_GAIN", 1.0, 1.0)
+        with self.assertRaises(characterise.BenchError):
+            characterise.drift("DET_K", 1.0, 0.0)
+
+    def test_worst_in_either_order(self):
+        fitted = {"DET_K": 10.0, "SLC_OFFSET": 0.0, "MIX_GAIN_DB": 12.0}
+        for committed in ({"DET_K": 10.1, "SLC_OFFSET": 0.3e-3, "MIX_GAIN_DB": 12.0},
+                          {"MIX_GAIN_DB": 12.0, "SLC_OFFSET": -0.3e-3, "DET_K": 10.1}):
+            with self.subTest(committed=committed):
+                ratio, name = characterise.worst_drift(committed, fitted)
+                self.assertEqual(name, "SLC_OFFSET")
+                self.assertAlmostEqual(ratio, 1.5, places=6)
+        ratio, name = characterise.worst_drift({"DET_K": 10.5, "SLC_OFFSET": 0.1e-3, "MIX_GAIN_DB": 12.0}, fitted)
+        self.assertEqual(name, "DET_K")
+        self.assertAlmostEqual(ratio, 2.5, places=6)
+
+    def test_missing_parameter_fails(self):
+        fitted = {"DET_K": 10.0, "SLC_OFFSET": 0.0}
+        with self.assertRaises(characterise.BenchError):
+            characterise.worst_drift({"DET_K": 10.0}, fitted)
+        with self.assertRaises(characterise.BenchError):
+            characterise.worst_drift(dict(fitted, DET_F1=5e6), fitted)
+
+    def test_every_fitted_parameter_has_a_tolerance(self):
+        with open(os.path.join(ROOT, "model", "parameters_ss.txt")) as handle:
+            names = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
+        self.assertEqual(names, set(characterise.TOLERANCES))
 
 
 if __name__ == "__main__":
