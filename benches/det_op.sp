@@ -4,7 +4,7 @@ vsup vdd 0 {vdd}
 rsup vdd vdda 1
 
 * bias from kw_bias, each output into its own block's bias device
-xbias vdda 0 ibmix ibif1 ibif2 bias ibslc kw_bias
+xbias vdda 0 ibmix ibif1 ibif2 bias ibslc vdda fast kw_bias
 xmixdiode ibmix ibmix 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xif1diode ibif1 ibif1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xif2diode ibif2 ibif2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -12,8 +12,8 @@ xif2diode ibif2 ibif2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 ith vdda th 17u
 rth vdda th 1meg
 vin in 0 {vdd - 0.3}
-xdut vdda 0 in in th det ref bias kw_det
-xslc vdda 0 ref det out ibslc kw_slicer
+xdut vdda 0 in in th det ref bias vdda fast kw_det
+xslc vdda 0 ref det out ibslc vdda kw_slicer
 
 * load copies that read each branch current at its own drain voltage
 edet cd 0 xdut.drd 0 1

@@ -14,7 +14,7 @@ vrip vsrc vrip dc 0 sin(0 20m 1meg)
 rsup vrip vdd 1
 
 * bias and threshold
-xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc vdd fast kw_bias
 ith vdd th 17u
 rth vdd th 1meg
 
@@ -29,9 +29,9 @@ xpolen ifn 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 bsig ifp ifn i = {mark*isig}*sin(2*pi*{fif}*time)
 
 * chain from kw_if1 on
-xamp vdd 0 ifp ifn if2p if2n ib_if1 ib_if2 kw_ifamp
-xdet vdd 0 if2p if2n th det ref ib_det kw_det
-xslc vdd 0 ref det dout ib_slc kw_slicer
+xamp vdd 0 ifp ifn if2p if2n ib_if1 ib_if2 fast kw_ifamp
+xdet vdd 0 if2p if2n th det ref ib_det vdd fast kw_det
+xslc vdd 0 ref det dout ib_slc vdd kw_slicer
 
 * wire loads as in kw_rx
 cw_ifp ifp 0 15f

@@ -14,13 +14,13 @@ detector and slicer, keyed 20 MHz tone from kw_if2's Thevenin equivalent at the 
 * supply, bias block and threshold
 vsup vdd 0 {vdd}
 rsup vdd vdda 1
-xbias vdda 0 ibmix ibif1 ibif2 ibdet ibslc kw_bias
+xbias vdda 0 ibmix ibif1 ibif2 ibdet ibslc vdda fast kw_bias
 ith vdda th 17u
 rth vdda th 1meg
 
 * blocks ahead of the detector on their own bias outputs, quiet, lo held with lop high
-xmix vdda 0 0 0 vdda 0 ifp ifn ibmix kw_mixer
-xifamp vdda 0 ifp ifn if2p if2n ibif1 ibif2 kw_ifamp
+xmix vdda 0 0 0 vdda 0 ifp ifn ibmix fast kw_mixer
+xifamp vdda 0 ifp ifn if2p if2n ibif1 ibif2 fast kw_ifamp
 cw_ibmix ibmix 0 30f
 cw_ibif1 ibif1 0 40f
 cw_ibif2 ibif2 0 50f
@@ -36,8 +36,8 @@ rifn srcn inn {rif_diff/2}
 cw_inp inp 0 20f
 cw_inn inn 0 20f
 
-xdet vdda 0 inp inn th det ref ibdet kw_det
-xslc vdda 0 ref det out ibslc kw_slicer
+xdet vdda 0 inp inn th det ref ibdet vdda fast kw_det
+xslc vdda 0 ref det out ibslc vdda kw_slicer
 cw_det det 0 10f
 cw_ref ref 0 10f
 
@@ -50,10 +50,10 @@ xff clk out 0 0 vdda vdda q sky130_fd_sc_hd__dfxtp_1
 * Its inputs sit at the detector's quiet common mode, which the control block sets from
 * the operating point. Each source carries half of the difference: -300 mV, +10 mV at
 * 0.3 us, +300 mV at 0.8 us and -10 mV at 1.3 us, with 2 ns edges.
-xbias2 vdda 0 ib2mix ib2if1 ib2if2 ib2det ib2slc kw_bias
-xmix2 vdda 0 0 0 vdda 0 if2_1p if2_1n ib2mix kw_mixer
-xifamp2 vdda 0 if2_1p if2_1n if2_2p if2_2n ib2if1 ib2if2 kw_ifamp
-xdet2 vdda 0 if2_2p if2_2n th2 det2 ref2 ib2det kw_det
+xbias2 vdda 0 ib2mix ib2if1 ib2if2 ib2det ib2slc vdda fast2 kw_bias
+xmix2 vdda 0 0 0 vdda 0 if2_1p if2_1n ib2mix fast2 kw_mixer
+xifamp2 vdda 0 if2_1p if2_1n if2_2p if2_2n ib2if1 ib2if2 fast2 kw_ifamp
+xdet2 vdda 0 if2_2p if2_2n th2 det2 ref2 ib2det vdda fast2 kw_det
 ith2 vdda th2 17u
 rth2 vdda th2 1meg
 cw_ib2mix ib2mix 0 30f
@@ -64,7 +64,7 @@ cw_ib2slc ib2slc 0 60f
 vquiet quiet 0 {vdd - 0.3}
 vhalfp odp quiet pwl(0 -150m 0.3u -150m 0.302u 5m 0.8u 5m 0.802u 150m 1.3u 150m 1.302u -5m)
 vhalfn quiet odn pwl(0 -150m 0.3u -150m 0.302u 5m 0.8u 5m 0.802u 150m 1.3u 150m 1.302u -5m)
-xslc2 vdda 0 odp odn out2 ib2slc kw_slicer
+xslc2 vdda 0 odp odn out2 ib2slc vdda kw_slicer
 cout2 out2 0 5f
 
 .control

@@ -7,7 +7,7 @@ vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 
 * bias at the bench's own corner, with the current of each IF output
-xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc vdd fast kw_bias
 vib1 ib_if1 if1_bias 0
 vib2 ib_if2 if2_bias 0
 cw_ib_mix ib_mix 0 30f
@@ -22,17 +22,17 @@ rsn rfn 0 50
 rterm rfp rfn 100
 rlop vdd lop 50
 rlon lon 0 50
-xmix vdd 0 rfp rfn lop lon inp inn ib_mix kw_mixer
+xmix vdd 0 rfp rfn lop lon inp inn ib_mix fast kw_mixer
 cw_inp inp 0 15f
 cw_inn inn 0 15f
 
-xamp vdd 0 inp inn outp outn if1_bias if2_bias kw_ifamp
+xamp vdd 0 inp inn outp outn if1_bias if2_bias fast kw_ifamp
 cw_outp outp 0 20f
 cw_outn outn 0 20f
 
 * kw_det and kw_slicer as the load
-xdet vdd 0 outp outn th det ref ib_det kw_det
-xslicer vdd 0 ref det dout ib_slc kw_slicer
+xdet vdd 0 outp outn th det ref ib_det vdd fast kw_det
+xslicer vdd 0 ref det dout ib_slc vdd kw_slicer
 cw_det det 0 10f
 cw_ref ref 0 10f
 cw_dout dout 0 5f

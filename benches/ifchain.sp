@@ -9,11 +9,11 @@ vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 
 * the chain as kw_rx joins it, with its estimated wire loads
-xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
-xmix vdd 0 rfp rfn lop lon ifp ifn ib_mix kw_mixer
-xamp vdd 0 ifp ifn outp outn ib_if1 ib_if2 kw_ifamp
-xdet vdd 0 detp detn th det ref ib_det kw_det
-xslc vdd 0 ref det dout ib_slc kw_slicer
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc vdd fast kw_bias
+xmix vdd 0 rfp rfn lop lon ifp ifn ib_mix fast kw_mixer
+xamp vdd 0 ifp ifn outp outn ib_if1 ib_if2 fast kw_ifamp
+xdet vdd 0 detp detn th det ref ib_det vdd fast kw_det
+xslc vdd 0 ref det dout ib_slc vdd kw_slicer
 cw_ifp ifp 0 15f
 cw_ifn ifn 0 15f
 cw_outp outp 0 20f

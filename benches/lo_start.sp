@@ -18,7 +18,7 @@ vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 1
 
 * receiver
-xdut vdd 0 rfp rfn lop lon ith dout kw_rx
+xdut vdd 0 rfp rfn lop lon ith dout vdd kw_rx
 cdout dout 0 5f
 
 * quiet rf source, 2 x 50 ohm into a 100 ohm termination

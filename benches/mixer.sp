@@ -11,7 +11,7 @@ vimix vdd vdd_mix 0
 * The bias outputs of the stages after kw_if1 feed copies of those stages' input diodes,
 * so that every mirror works at its receiver drain voltage. The bench holds kw_bias, kw_mixer
 * and kw_if1 alone because the core's configuration lists only those cells.
-xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc vdd fast kw_bias
 xdif2 ib_if2 ib_if2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdslc ib_slc ib_slc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -40,8 +40,8 @@ blon lon_src 0 v = (1 - v(lounit))*v(lohi)
 rlop lop_src lop 50
 rlon lon_src lon 50
 
-xmix vdd_mix 0 rfp rfn lop lon ifp ifn ib_mix kw_mixer
-xif1 vdd 0 ifp ifn if1p if1n ib_if1 kw_if1
+xmix vdd_mix 0 rfp rfn lop lon ifp ifn ib_mix fast kw_mixer
+xif1 vdd 0 ifp ifn if1p if1n ib_if1 fast kw_if1
 cw_ifp ifp 0 15f
 cw_ifn ifn 0 15f
 cw_if1p if1p 0 20f

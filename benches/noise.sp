@@ -9,7 +9,7 @@ vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 
 * bias at the bench's own corner, every output into its own block
-xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+xbias vdd 0 ib_mix ib_if1 ib_if2 ib_det ib_slc vdd fast kw_bias
 cw_ib_mix ib_mix 0 30f
 cw_ib_if1 ib_if1 0 40f
 cw_ib_if2 ib_if2 0 50f
@@ -36,10 +36,10 @@ rlop lop_src lop 50
 rlon lon_src lon 50
 
 * the chain, as kw_rx joins it
-xmix vdd 0 rfp rfn lop lon ifp ifn ib_mix kw_mixer
-xifamp vdd 0 ifp ifn if2p if2n ib_if1 ib_if2 kw_ifamp
-xdet vdd 0 if2p if2n th det ref ib_det kw_det
-xslicer vdd 0 ref det dout ib_slc kw_slicer
+xmix vdd 0 rfp rfn lop lon ifp ifn ib_mix fast kw_mixer
+xifamp vdd 0 ifp ifn if2p if2n ib_if1 ib_if2 fast kw_ifamp
+xdet vdd 0 if2p if2n th det ref ib_det vdd fast kw_det
+xslicer vdd 0 ref det dout ib_slc vdd kw_slicer
 cw_ifp ifp 0 15f
 cw_ifn ifn 0 15f
 cw_if2p if2p 0 20f

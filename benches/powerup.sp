@@ -18,7 +18,7 @@ vsupply vsupply 0 pwl(0 0 {tramp} {vdd})
 rsupply vsupply vdd 1
 
 * receiver, lo held with lop high, no carrier
-xdut vdd 0 rfp rfn lop lon ith dout kw_rx
+xdut vdd 0 rfp rfn lop lon ith dout vdd kw_rx
 cdout dout 0 5f
 rsp rfp 0 50
 rsn rfn 0 50

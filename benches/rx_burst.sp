@@ -24,7 +24,7 @@ vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 1
 
 * receiver
-xdut vdd 0 rfp rfn lop lon ith dout kw_rx
+xdut vdd 0 rfp rfn lop lon ith dout vdd kw_rx
 
 * sampling flip-flop
 xsample clk dout 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1

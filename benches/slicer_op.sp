@@ -6,7 +6,7 @@ vsup vdd 0 {vdd}
 rsup vdd vdda 1
 
 * bias at the bench's own corner, every output into its own block
-xbias vdda 0 ib_mix ib_if1 ib_if2 ib_det ib_slc kw_bias
+xbias vdda 0 ib_mix ib_if1 ib_if2 ib_det ib_slc vdda fast kw_bias
 cw_ib_mix ib_mix 0 30f
 cw_ib_if1 ib_if1 0 40f
 cw_ib_if2 ib_if2 0 50f
@@ -19,9 +19,9 @@ rsn rfn 0 50
 rterm rfp rfn 100
 rlop vdda lop 50
 rlon lon 0 50
-xmix vdda 0 rfp rfn lop lon ifp ifn ib_mix kw_mixer
-xifamp vdda 0 ifp ifn if2p if2n ib_if1 ib_if2 kw_ifamp
-xdet vdda 0 if2p if2n th det ref ib_det kw_det
+xmix vdda 0 rfp rfn lop lon ifp ifn ib_mix fast kw_mixer
+xifamp vdda 0 ifp ifn if2p if2n ib_if1 ib_if2 fast kw_ifamp
+xdet vdda 0 if2p if2n th det ref ib_det vdda fast kw_det
 cw_ifp ifp 0 15f
 cw_ifn ifn 0 15f
 cw_if2p if2p 0 20f
@@ -36,7 +36,7 @@ rth vdda th 1meg
 vcm cm 0 {vdd - 0.3}
 vdiff inp cm pwl(0 -25m 10u 25m 20u -25m)
 rinn cm inn 1
-xdut vdda 0 inp inn out ib_slc kw_slicer
+xdut vdda 0 inp inn out ib_slc vdda kw_slicer
 cout out 0 5f
 
 .control

@@ -7,7 +7,7 @@ kw_bias start-up from a supply ramp, loaded by the receiver's blocks
 
 vramp vin 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup vin vdd 1
-xdut vdd 0 imix if1 if2 idet islc kw_bias
+xdut vdd 0 imix if1 if2 idet islc vdd fast kw_bias
 
 * output currents
 vmix imix dmix 0
@@ -17,10 +17,10 @@ vdet idet ddet 0
 vslc islc dslc 0
 
 * blocks on the bias outputs, as kw_rx joins them
-xmixer vdd 0 rfp rfn lop lon ifp ifn dmix kw_mixer
-xifamp vdd 0 ifp ifn if2p if2n dif1 dif2 kw_ifamp
-xdet vdd 0 if2p if2n th det ref ddet kw_det
-xslicer vdd 0 ref det dout dslc kw_slicer
+xmixer vdd 0 rfp rfn lop lon ifp ifn dmix fast kw_mixer
+xifamp vdd 0 ifp ifn if2p if2n dif1 dif2 fast kw_ifamp
+xdet vdd 0 if2p if2n th det ref ddet vdd fast kw_det
+xslicer vdd 0 ref det dout dslc vdd kw_slicer
 cw_ifp ifp 0 15f
 cw_ifn ifn 0 15f
 cw_if2p if2p 0 20f

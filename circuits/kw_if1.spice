@@ -1,4 +1,4 @@
-.subckt kw_if1 VDD VSS INP INN OUTP OUTN IBIAS
+.subckt kw_if1 VDD VSS INP INN OUTP OUTN IBIAS FAST
 
 * bias diode and tail
 * L 1u on the mirror keeps the tail current within a few percent over its Vds
@@ -51,5 +51,49 @@ xrs rs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=87.5
 * Both nodes carry common mode only, so the gate capacitors cost no signal.
 xbypass VSS cm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 5 pF
 xbypassh VSS cmh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* turn-on bypass
+* FAST shorts the two 1 Mohm filters, so that TG and CG settle on the diode and the replica in C/gm
+* and hold their final voltage when the filters return. Both nodes sit at 0.65 to 0.9 V, where neither
+* an NMOS nor a PMOS alone is sure to conduct at ss and 1.4 V, so each switch is a transmission gate.
+xfastinvn fastb FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local inverter, minimum
+xfastinvp fastb FAST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shortest lvt PMOS
+xtgn IBIAS FAST TG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm with its PMOS, 0.2 mV of injection on 10 pF
+xtgp IBIAS fastb TG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS width for the hole mobility
+xcgn cm FAST CG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcgp cm fastb CG VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fast replica
+* cm has about 100k behind it, so with CG on it the node would take 1.5 us a time constant. While
+* FAST is high a copy of the chain at eight times the current and the same voltages drives cm, which
+* divides that impedance by nine. The copy has a lift node of its own, because cmh and the pair's
+* gates on it would hold cm up for a microsecond after kw_bias's boost.
+xfastsw fastvdd fastb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switch, full overdrive
+xfastm1 fastcmh pref fastvdd VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight mirror units
+xfastm2 fastcmh pref fastvdd VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfastm3 fastcmh pref fastvdd VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfastm4 fastcmh pref fastvdd VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfastm5 fastcmh pref fastvdd VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfastm6 fastcmh pref fastvdd VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfastm7 fastcmh pref fastvdd VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfastm8 fastcmh pref fastvdd VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfastlift fastcmh fastcm VSS sky130_fd_pr__res_high_po w=0.35 l=15.4 $ an eighth of xrlift
+xfastr1 fastcm fastcm fastrs VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight replica units
+xfastr2 fastcm fastcm fastrs VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastr3 fastcm fastcm fastrs VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastr4 fastcm fastcm fastrs VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastr5 fastcm fastcm fastrs VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastr6 fastcm fastcm fastrs VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastr7 fastcm fastcm fastrs VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastr8 fastcm fastcm fastrs VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastrs fastrs fastlow VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ an eighth of xrs, less the switch
+xfastlowsw fastlow FAST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm at 20 uA
+xcmn cm FAST fastcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the bypass switches
+xcmp cm fastb fastcm VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* FAST also ties cmh to the copy's lift node, so that the pair's gate bias and its 5 pF bypass
+* charge from the copy: from its 2.5 uA alone cmh took about 2 us at ss and held the pair's
+* source, and with it the tail, low for a microsecond after FAST
+xcmhn cmh FAST fastcmh VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmhp cmh fastb fastcmh VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends kw_if1

@@ -1,4 +1,4 @@
-.subckt kw_mixer VDD VSS RFP RFN LOP LON IFP IFN IBIAS
+.subckt kw_mixer VDD VSS RFP RFN LOP LON IFP IFN IBIAS FAST
 
 * bias diode
 * one 16 um finger of the gm pair's L 1u device at 5 uA
@@ -6,6 +6,11 @@ xdiode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 
 * 40 kohm keeps the bias noise off the gates behind the 12 pF couplers
 xrbp IBIAS GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=39
 xrbn IBIAS GATEN VSS sky130_fd_pr__res_high_po w=0.35 l=39
+* FAST shorts both resistors, so that the gates and couplers charge from the diode in C/gm, not in 40k C.
+* The gates sit near 0.45 V, so an NMOS with its gate at VDD conducts at every corner. A pair of
+* equal minimum switches puts the same charge on both gates as FAST falls.
+xfastp IBIAS FAST GATEP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm, under the diode's 1/gm
+xfastn IBIAS FAST GATEN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input coupling
 * 12 pF is about 10 times W L Cox of a gm device

@@ -1,4 +1,4 @@
-.subckt kw_slicer VDD VSS INP INN OUT IBIAS
+.subckt kw_slicer VDD VSS INP INN OUT IBIAS EN
 
 * bias and tail
 xmb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the tail, so the tail takes four times IBIAS
@@ -35,5 +35,12 @@ xm11 Z X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 xm12 Z X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm13 OUT Z VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the flip-flop D pin
 xm14 OUT Z VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* off state
+* EN low holds X at VSS, so that OUT is low and neither inverter sits at mid-rail. The bias
+* current is gone then, and A and B rest near VDD on their diodes, equal.
+xenbn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local inverter, minimum
+xenbp enb EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff X enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, since X carries no current with the bias off
 
 .ends

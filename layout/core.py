@@ -41,6 +41,7 @@ RAIL_PITCH = 0.7
 RAIL_CLEAR = 0.7  # from a row's outline to its first rail
 TRUNK_WIDTH = 0.6
 TRUNK_PITCH = 1.1
+LINK_WIDTH = 0.4
 PAD = 0.32  # met1 under a via1, 0.085 past the cut on every side
 
 # guard rings
@@ -172,6 +173,19 @@ class Tap:
         return False
 
 
+class Space:
+    """Empty room in a row, which lines a unit up with one in another row. The row's covers run across it."""
+
+    def __init__(self, width):
+        self.width, self.height = width, 0.0
+        self.kind = "space"
+        self.pins = {}
+        self.layers = set(ROW_COVERS)
+
+    def upward(self, pin):
+        return False
+
+
 def generate(units):
     UNIT_DIR.mkdir(parents=True, exist_ok=True)
     for old in UNIT_DIR.glob("*.gds"):
@@ -220,11 +234,16 @@ class Row:
         self.height = max(unit.height for unit, _ in entries)
 
 
+def tracked(track):
+    return track if isinstance(track, tuple) else (track,)
+
+
 class Group:
     """Rows stacked downwards in one guard ring, each with met2 rails above (gates, resistor tops) and below.
 
     rails lists each row's nets above and below. A rail runs through the ring to its net's trunk, where the
-    net has one, on the side that draw is given. ring is "p" (substrate taps on VSS) or "n" (an n-well on VDD).
+    net has one, on the side that draw is given. A tuple of nets shares one track, which suits links whose
+    pins stand apart along the row. ring is "p" (substrate taps on VSS) or "n" (an n-well on VDD).
     """
 
     def __init__(self, name, rows, rails, dummy, ring):
@@ -239,26 +258,31 @@ class Group:
         margin = RING_CLEAR + RING_TAP
         return inner + 2 * margin, height + 2 * margin
 
-    def draw(self, canvas, x0, y0, trunks, taps, side="right"):
+    def draw(self, canvas, x0, y0, trunks, taps, side="right", links=None):
+        links = {} if links is None else links
         width, height = self.size()
         margin = RING_CLEAR + RING_TAP
         ring = (x0, y0, x0 + width, y0 + height)
         rails = []
         y = y0 + height - margin
         for row, (above, below) in zip(self.rows, self.rails):
-            top_rails = {net: y - RAIL_CLEAR / 2 - RAIL_PITCH * (len(above) - 1 - k) for k, net in enumerate(above)}
+            top_rails = {net: y - RAIL_CLEAR / 2 - RAIL_PITCH * (len(above) - 1 - k)
+                         for k, track in enumerate(above) for net in tracked(track)}
             y -= RAIL_PITCH * len(above) + RAIL_CLEAR
             y -= row.height
             row_bottom = y
             y -= RAIL_CLEAR
-            bottom_rails = {net: y - RAIL_PITCH * k - RAIL_CLEAR / 2 for k, net in enumerate(below)}
+            bottom_rails = {net: y - RAIL_PITCH * k - RAIL_CLEAR / 2 for k, track in enumerate(below) for net in tracked(track)}
             y -= RAIL_PITCH * len(below) + RAIL_CLEAR
             x = x0 + margin + (width - 2 * margin - row.width) / 2
-            reached = {net: [] for net in [*above, *below]}
+            reached = {net: [] for net in [*top_rails, *bottom_rails]}
             chained = []
 
             # units and their jumpers
             for unit, nets in row.entries:
+                if unit.kind == "space":
+                    x += unit.width + row.gap
+                    continue
                 canvas.place(unit, x, row_bottom)
                 pins = {pin: (x + a, row_bottom + b, x + c, row_bottom + d) for pin, (a, b, c, d) in unit.pins.items()}
                 if nets is None:
@@ -286,6 +310,9 @@ class Group:
 
         # rails out to the trunks
         for net, rail_y, xs in rails:
+            if net in links:
+                links[net].append((rail_y, xs))
+                continue
             if side == "left" and net in trunks:
                 self.cross(canvas, net, rail_y, xs, ring, trunks[net])
                 taps[net].append(rail_y)
@@ -336,8 +363,9 @@ class Group:
             extent = db.Box()
             at = x
             for unit, _ in row.entries:
-                found = unit.cell.bbox_per_layer(layout.layer(*layer))
-                extent += found.moved(um(at), um(y))
+                if unit.kind != "space":
+                    found = unit.cell.bbox_per_layer(layout.layer(*layer))
+                    extent += found.moved(um(at), um(y))
                 at += unit.width + row.gap
             canvas.shapes(layer).insert(extent)
 
@@ -436,21 +464,41 @@ COUPLER_GAP = 3.0
 
 
 class Floorplan:
-    """Guard-ringed groups in a column from the bottom up, met3 trunks on their right, then the couplers."""
+    """Guard-ringed groups in a column from the bottom up, met3 trunks on their right, then the couplers.
 
-    def __init__(self, layout, name, groups, trunk_nets):
+    A net in links joins its rails in the column by a met3 strap of its own, where its pins stand, and so
+    stays off the trunks.
+    """
+
+    def __init__(self, layout, name, groups, trunk_nets, links=()):
         self.canvas = Canvas(layout, name)
         self.groups = groups
         self.column = max(group.size()[0] for group in groups)
         start = self.column + GROUP_GAP
         self.trunks = {net: start + k * TRUNK_PITCH for k, net in enumerate(trunk_nets) if net}
         self.taps = {net: [] for net in self.trunks}
+        rails = {net: [] for net in links}
         y = COLUMN_START
         for group in groups:
             width, height = group.size()
-            group.draw(self.canvas, (self.column - width) / 2, y, self.trunks, self.taps)
+            group.draw(self.canvas, (self.column - width) / 2, y, self.trunks, self.taps, links=rails)
             y += height + GROUP_GAP
         self.column_top = y - GROUP_GAP
+        for found in rails.values():
+            self.link(found)
+
+    def link(self, rails):
+        # the strap at the median pin, which gives the least rail
+        pins = sorted(x for _, xs in rails for x in xs)
+        middle = len(pins) // 2
+        x = pins[middle] if len(pins) % 2 else (pins[middle - 1] + pins[middle]) / 2
+        canvas = self.canvas
+        for rail_y, xs in rails:
+            left, right = min(min(xs) - PAD / 2, x - 0.2), max(max(xs) + PAD / 2, x + 0.2)
+            canvas.rect(MET2, left, rail_y - RAIL_WIDTH / 2, right, rail_y + RAIL_WIDTH / 2)
+            canvas.via2(x, rail_y)
+        ys = [rail_y for rail_y, _ in rails]
+        canvas.rect(MET3, x - LINK_WIDTH / 2, min(ys) - 0.2, x + LINK_WIDTH / 2, max(ys) + 0.2)
 
     def couplers(self, size, lower, upper):
         """lower and upper are (top plate's port, bottom plate's trunk). The upper one's trunk must be
@@ -481,12 +529,32 @@ class Floorplan:
 
         canvas.label(MET4, lower[0], *first.centre)
         canvas.label(MET4, upper[0], *second.centre)
-        self.couplers_top = second.y + size + CAP_MET3
+        self.right_top = second.y + size + CAP_MET3
+
+    def capacitor(self, size, top, bottom):
+        """A MIM right of the trunks, its bottom plate straight onto the last trunk on met3 and its top plate
+        over the trunks on met4."""
+        canvas = self.canvas
+        last = max(self.trunks.values())
+        assert self.trunks[bottom] == last
+        x = last + TRUNK_WIDTH / 2 + CAP_CLEAR + CAP_MET3 + 1.0
+        plate = Mim(canvas, x, COLUMN_START, size, size)
+        mid = plate.centre[1]
+        canvas.rect(MET3, last - TRUNK_WIDTH / 2, mid - 0.6, x, mid + 0.6)
+        self.taps[bottom].append(mid)
+
+        # The top plate's wire leaves in the upper quarter, clear of the bottom plate's strap.
+        y = plate.y + 0.75 * size
+        canvas.rect(MET4, self.trunks[top] - 0.2, y - 0.6, x + CAP_MET4 + 0.6, y + 0.6)
+        canvas.via3(self.trunks[top], y)
+        self.taps[top].append(y)
+        self.right_top = plate.y + size + CAP_MET3
 
     def beside(self, groups):
-        """Groups stacked upwards right of the trunks and above the couplers. Their rails cross to the trunks on met4."""
+        """Groups stacked upwards right of the trunks, above the couplers or the capacitor. Their rails cross to the
+        trunks on met4."""
         x = max(self.trunks.values()) + TRUNK_WIDTH / 2 + GROUP_GAP
-        y = self.couplers_top + GROUP_GAP
+        y = self.right_top + GROUP_GAP
         for group in groups:
             group.draw(self.canvas, x, y, self.trunks, self.taps, side="left")
             y += group.size()[1] + GROUP_GAP
@@ -526,21 +594,27 @@ MIXER_UNITS = {
     "mixer_switch": mos("sky130_fd_pr__nfet_01v8_lvt", 10, 0.15),
     "mixer_load": resistor(1.41, 31.4 / 2),
     "mixer_gate_bias": resistor(0.35, 39 / 2),
+    # turn-on switch across a gate bias resistor, also its dummies
+    "mixer_fast": mos("sky130_fd_pr__nfet_01v8", 1, 0.15),
 }
 MIXER_GM_FINGERS = 9
 MIXER_COUPLER = 78.0
 MIXER_POLE_CAP = 8.0
 # CSP and CSN nearest the column with VSS between them, because the gain is most sensitive to their load
-MIXER_TRUNKS = ["CSP", "VSS", "CSN", "VDD", "IFP", "IFN", "LOP", "LON", "IBIAS", "GATEP", "GATEN"]
-MIXER_PORTS = ["VDD", "VSS", "LOP", "LON", "IFP", "IFN", "IBIAS"]
+MIXER_TRUNKS = ["CSP", "VSS", "CSN", "VDD", "IFP", "IFN", "LOP", "LON", "IBIAS", "FAST", "GATEP", "GATEN"]
+MIXER_PORTS = ["VDD", "VSS", "LOP", "LON", "IFP", "IFN", "IBIAS", "FAST"]
 
 
 def draw_mixer(layout, units):
-    gm, switch, load, bias = (units[name] for name in ("mixer_gm", "mixer_switch", "mixer_load", "mixer_gate_bias"))
+    gm, switch, load, bias, fast = (units[name] for name in ("mixer_gm", "mixer_switch", "mixer_load", "mixer_gate_bias",
+                                                              "mixer_fast"))
 
-    # gate bias resistors
-    bias_group = Group("bias", [matched_resistors(bias, ("IBIAS", "GATEP", "bias_p"), ("IBIAS", "GATEN", "bias_n"))],
-                       [(["VSS", "IBIAS", "GATEP", "GATEN"], ["bias_p", "bias_n"])], dummy="VSS", ring="p")
+    # gate bias resistors, and the turn-on switches across them between dummies
+    fast_row = Row([(fast, None), (fast, {"d": "GATEP", "g": "FAST", "s": "IBIAS"}),
+                    (fast, {"d": "GATEN", "g": "FAST", "s": "IBIAS"}), (fast, None)], MOS_GAP)
+    bias_group = Group("bias", [matched_resistors(bias, ("IBIAS", "GATEP", "bias_p"), ("IBIAS", "GATEN", "bias_n")), fast_row],
+                       [(["VSS", "IBIAS", "GATEP", "GATEN"], ["bias_p", "bias_n"]),
+                        (["FAST"], ["VSS", "IBIAS", "GATEP", "GATEN"])], dummy="VSS", ring="p")
 
     # gm pair, interdigitated, rows crossed
     side = {"A": {"d": "CSP", "g": "GATEP", "s": "VSS"}, "B": {"d": "CSN", "g": "GATEN", "s": "VSS"}}
@@ -605,7 +679,17 @@ IF1_UNITS = {
     # gate capacitors, each in one piece
     "if1_filter_cap": mos("sky130_fd_pr__nfet_01v8_lvt", 60, 20),
     "if1_bypass": mos("sky130_fd_pr__nfet_01v8_lvt", 30, 20),
+    # turn-on switches and the fast replica's own parts
+    "if1_inverter_n": mos("sky130_fd_pr__nfet_01v8", 0.42, 0.15),
+    "if1_inverter_p": mos("sky130_fd_pr__pfet_01v8_lvt", 1, 0.35),
+    "if1_gate_n": mos("sky130_fd_pr__nfet_01v8_lvt", 2, 0.15),
+    "if1_gate_p": mos("sky130_fd_pr__pfet_01v8_lvt", 4, 0.35),
+    "if1_supply_switch": mos("sky130_fd_pr__pfet_01v8_lvt", 8, 0.35),
+    "if1_ground_switch": mos("sky130_fd_pr__nfet_01v8", 4, 0.15),
+    "if1_fast_lift": resistor(0.35, 15.4),
+    "if1_fast_source": resistor(0.35, 10),
 }
+IF1_FAST_COPIES = 8
 IF1_TAIL_FINGERS = 14
 IF1_PAIR_FINGERS = 2
 IF1_CASCODE_FINGERS = 4
@@ -613,9 +697,9 @@ IF1_COUPLER = 27.4
 # The gate trunks stand three pitches clear of VSS and run over the same length. Beside VSS the
 # inner one took 11 fF more than the outer, and that imbalance turned the supply ripple on the
 # input common mode into a differential signal.
-IF1_TRUNKS = ["VDD", "OUTP", "OUTN", "IBIAS", "TG", "tail", "src", "CG", "pref", "cm", "cmh", "rs", "VSS",
-              None, None, "GATEP", "GATEN"]
-IF1_PORTS = ["VDD", "VSS", "OUTP", "OUTN", "IBIAS"]
+IF1_TRUNKS = ["VDD", "OUTP", "OUTN", "IBIAS", "TG", "tail", "src", "CG", "pref", "cm", "cmh", "rs",
+              "FAST", "fastb", "fastvdd", "fastcmh", "fastcm", "fastrs", "fastlow", "VSS", None, None, "GATEP", "GATEN"]
+IF1_PORTS = ["VDD", "VSS", "OUTP", "OUTN", "IBIAS", "FAST"]
 
 
 def chained_resistor(unit, start, end, count):
@@ -625,25 +709,56 @@ def chained_resistor(unit, start, end, count):
 
 
 def draw_if1(layout, units):
-    tail, pair, sink, replica, pmos, load, bias, source, lift, filter_resistor, filter_cap, bypass = (
-        units[name] for name in IF1_UNITS)
+    (tail, pair, sink, replica, pmos, load, bias, source, lift, filter_resistor, filter_cap, bypass, inverter_n,
+     inverter_p, gate_n, gate_p, supply_switch, ground_switch, fast_lift, fast_source) = (units[name] for name in IF1_UNITS)
 
-    # gate bias, replica source and lift resistors
+    # gate bias, replica source and lift resistors, and the fast replica's pair
     bias_group = Group("bias", [matched_resistors(bias, ("cmh", "GATEP", "bias_p"), ("cmh", "GATEN", "bias_n")),
                                 Row([(source, None), (source, {"t": "rs", "b": "rs_mid"}),
                                      (source, {"t": "VSS", "b": "rs_mid"}), (lift, {"t": "cmh", "b": "lift_mid"}),
-                                     (lift, {"t": "cm", "b": "lift_mid"}), (source, None)], RES_GAP)],
+                                     (lift, {"t": "cm", "b": "lift_mid"}), (source, None)], RES_GAP),
+                                Row([(fast_source, None), (fast_lift, {"t": "fastcmh", "b": "fastcm"}),
+                                     (fast_source, {"t": "fastrs", "b": "fastlow"}), (fast_source, None)], RES_GAP)],
                        [(["VSS", "cmh", "GATEP", "GATEN"], ["bias_p", "bias_n"]),
-                        (["VSS", "rs", "cmh", "cm"], ["rs_mid", "lift_mid"])],
+                        (["VSS", "rs", "cmh", "cm"], ["rs_mid", "lift_mid"]),
+                        (["VSS", "fastcmh", "fastrs"], ["fastcm", "fastlow"])],
                        dummy="VSS", ring="p")
 
-    # common-mode replica
+    # common-mode replica, with the fast copies in the rows of the devices they copy
+    half = IF1_FAST_COPIES // 2
+    # the fast copies in two rows, with an n-tap in the middle of each, so that no finger is 15 um from a tap (LU.3)
+    copy = (pmos, {"d": "fastcmh", "g": "pref", "s": "fastvdd"})
+    tap = (Tap(layout, "if1_tap", pmos.height), {"s": "VDD"})
+    fast_mirror = Row([(pmos, None), *[copy] * (half // 2), tap, *[copy] * (half - half // 2), (pmos, None)], MOS_GAP)
+    switch_row = Row([(inverter_p, None), (inverter_p, {"d": "fastb", "g": "FAST", "s": "VDD"}),
+                      (supply_switch, {"d": "fastvdd", "g": "fastb", "s": "VDD"}),
+                      (gate_p, {"d": "TG", "g": "fastb", "s": "IBIAS"}), (gate_p, {"d": "CG", "g": "fastb", "s": "cm"}),
+                      (gate_p, {"d": "fastcm", "g": "fastb", "s": "cm"}), (gate_p, {"d": "fastcmh", "g": "fastb", "s": "cmh"}),
+                      (inverter_p, None)], MOS_GAP)
     pmos_group = Group("mirror", [Row([(pmos, None), (pmos, {"d": "pref", "g": "pref", "s": "VDD"}),
-                                       (pmos, {"d": "cmh", "g": "pref", "s": "VDD"}), (pmos, None)], MOS_GAP)],
-                       [(["pref"], ["VDD", "pref", "cmh"])], dummy="VDD", ring="n")
+                                       (pmos, {"d": "cmh", "g": "pref", "s": "VDD"}), (pmos, None)], MOS_GAP),
+                                  fast_mirror, fast_mirror, switch_row],
+                       [(["pref"], ["VDD", "pref", "cmh"]), (["pref"], ["VDD", "fastvdd", "fastcmh"]),
+                        (["pref"], ["VDD", "fastvdd", "fastcmh"]),
+                        (["FAST", "fastb"], ["VDD", "fastb", "fastvdd", "IBIAS", "TG", "cm", "CG", "fastcm", "cmh", "fastcmh"])],
+                       dummy="VDD", ring="n")
+    fast_replica = [(replica, {"d": "fastcm", "g": "fastcm", "s": "fastrs"})] * half
     replica_group = Group("replica", [Row([(sink, None), (sink, {"d": "pref", "g": "IBIAS", "s": "VSS"}), (sink, None)], MOS_GAP),
-                                      Row([(replica, None), (replica, {"d": "cm", "g": "cm", "s": "rs"}), (replica, None)], MOS_GAP)],
-                          [(["IBIAS"], ["VSS", "pref"]), (["cm"], ["VSS", "cm", "rs"])], dummy="VSS", ring="p")
+                                      Row([(replica, None), *fast_replica, (replica, {"d": "cm", "g": "cm", "s": "rs"}),
+                                           *fast_replica, (replica, None)], MOS_GAP)],
+                          [(["IBIAS"], ["VSS", "pref"]), (["cm", "fastcm"], ["VSS", "cm", "rs", "fastcm", "fastrs"])],
+                          dummy="VSS", ring="p")
+
+    # turn-on switches to VSS and the n halves of the transmission gates
+    switch_group = Group("switches", [Row([(gate_n, None), (gate_n, {"d": "TG", "g": "FAST", "s": "IBIAS"}),
+                                           (gate_n, {"d": "CG", "g": "FAST", "s": "cm"}),
+                                           (gate_n, {"d": "fastcm", "g": "FAST", "s": "cm"}),
+                                           (gate_n, {"d": "fastcmh", "g": "FAST", "s": "cmh"}), (gate_n, None)], MOS_GAP),
+                                      Row([(inverter_n, None), (inverter_n, {"d": "fastb", "g": "FAST", "s": "VSS"}),
+                                           (ground_switch, {"d": "fastlow", "g": "FAST", "s": "VSS"}), (inverter_n, None)], MOS_GAP)],
+                         [(["FAST"], ["VSS", "IBIAS", "TG", "cm", "CG", "fastcm", "cmh", "fastcmh"]),
+                          (["FAST"], ["VSS", "fastb", "fastlow"])],
+                         dummy="VSS", ring="p")
 
     # tail and diode
     upper_count = IF1_TAIL_FINGERS // 2 - 1 if IF1_TAIL_FINGERS % 2 == 0 else IF1_TAIL_FINGERS // 2
@@ -667,7 +782,8 @@ def draw_if1(layout, units):
     load_group = Group("loads", [matched_resistors(load, ("VDD", "OUTP", "load_p"), ("VDD", "OUTN", "load_n"))],
                        [(["VDD", "OUTP", "OUTN"], ["load_p", "load_n", "VSS"])], dummy="VDD", ring="p")
 
-    plan = Floorplan(layout, "kw_if1", [bias_group, pmos_group, replica_group, tail_group, pair_group, load_group], IF1_TRUNKS)
+    plan = Floorplan(layout, "kw_if1", [bias_group, pmos_group, replica_group, switch_group, tail_group, pair_group, load_group],
+                     IF1_TRUNKS)
     plan.couplers(IF1_COUPLER, ("INP", "GATEP"), ("INN", "GATEN"))
 
     # gate capacitors
@@ -694,65 +810,212 @@ def draw_if1(layout, units):
 
 # kw_bias
 
+BIAS_TIMER_SEGMENTS = (13, 4, 3)  # the timer's 1 Mohm in 50 um pieces, split at its two taps
 BIAS_UNITS = {
-    # unit device, also the K devices, the start-up sink and the dummies
+    # unit device, also the K devices, the start-up sink, the boost feeds and the dummies
     "bias_unit": mos("sky130_fd_pr__nfet_01v8_lvt", 2, 1),
     "bias_cascode": mos("sky130_fd_pr__nfet_01v8_lvt", 8, 1),
-    "bias_kick": mos("sky130_fd_pr__nfet_01v8", 1, 1),
+    "bias_kick": mos("sky130_fd_pr__nfet_01v8", 0.42, 2),
+    # cascode level diode, also the pull-downs of the timer's inverters
     "bias_level": mos("sky130_fd_pr__nfet_01v8", 0.42, 8),
-    "bias_mirror": mos("sky130_fd_pr__pfet_01v8_lvt", 32, 8),
-    "bias_feed": mos("sky130_fd_pr__pfet_01v8_lvt", 4, 8),
+    "bias_mirror": mos("sky130_fd_pr__pfet_01v8_lvt", 16, 4),
+    "bias_feed": mos("sky130_fd_pr__pfet_01v8_lvt", 2, 4),
     "bias_pullup": mos("sky130_fd_pr__pfet_01v8_lvt", 0.42, 20),
+    "bias_boost": mos("sky130_fd_pr__pfet_01v8_lvt", 12, 1),
+    # enable switches, gates and the timer's minimum inverters, also their dummies
+    "bias_switch_n": mos("sky130_fd_pr__nfet_01v8", 0.42, 0.15),
+    "bias_switch_p": mos("sky130_fd_pr__pfet_01v8", 0.84, 0.15),
+    # pull-ups of the timer's inverters
+    "bias_timer_p": mos("sky130_fd_pr__pfet_01v8", 2, 0.5),
+    # the mixer diodes' switch, and the diodes as kw_mixer's bias diode finger, also their dummies
+    "bias_diode_switch": mos("sky130_fd_pr__nfet_01v8", 2, 0.15),
+    "bias_mixer_diode": mos("sky130_fd_pr__nfet_01v8_lvt", 16, 1),
     # R_B in one piece, since halves would add an end resistance to the bias current's only reference
-    "bias_resistor": resistor(1.41, 61),
+    "bias_resistor": resistor(1.41, 61.6),
+    "bias_timer": resistor(0.35, 1000 / sum(BIAS_TIMER_SEGMENTS)),
 }
+BIAS_TIMER_CAP = 34.0
+BIAS_MIXER_DIODES = 9
 BIAS_OUTPUTS = ["IB_MIX", "IB_IF1", "IB_IF2", "IB_DET", "IB_SLC"]
-BIAS_TRUNKS = ["VDD", *BIAS_OUTPUTS, "pbias", "nbias", "start", "ncas", "ndrn", "nsrc", "VSS"]
-BIAS_PORTS = ["VDD", "VSS", *BIAS_OUTPUTS, "nbias", "pbias"]
+# The timer's raw nodes stay off the trunks, because the 0.42/8 nfets that pull them down are weak, and
+# join in the column on links. tcb, tapb and tapmb, which the minimum inverters drive, stand next to it.
+BIAS_TRUNKS = ["tcb", "tapb", "tapmb", "VDD", *BIAS_OUTPUTS, "pbias", "nbias", "start", "ncas", "ndrn", "nsrc", "bsrc", "pboost",
+               "mbsrc", "pmboost", "mixd", "pu1", "EN", "ENB", "FAST", "fastb", "boostb", "boost", "mboostb", "mboost", "rtop",
+               "tap", "tapm", "tc", "VSS"]
+BIAS_PORTS = ["VDD", "VSS", *BIAS_OUTPUTS, "EN", "FAST", "nbias", "pbias"]
+
+
+def row_width(entries):
+    return sum(unit.width for unit, _ in entries) + MOS_GAP * (len(entries) - 1)
+
+
+def left_edge(entries, index):
+    """Left edge of an entry of a row, from the row's centre, since every row is centred on its group."""
+    return row_width(entries[:index]) + MOS_GAP - row_width(entries) / 2 if index else -row_width(entries) / 2
+
+
+def centre(pin):
+    return (pin[0] + pin[2]) / 2
+
+
+def tapped_resistor(unit, start, taps, end, counts):
+    """Chains in one row, joined by the straps that the taps reach, between dummies."""
+    nets = [{} for _ in range(sum(counts))]
+    nets[0]["t"] = start
+    last = -1
+    for tap, count in zip(taps, counts):
+        last += count
+        nets[last]["b" if last % 2 == 0 else "t"] = tap
+    nets[-1]["t" if len(nets) % 2 == 0 else "b"] = end
+    return Row([(unit, None), *[(unit, pins) for pins in nets], (unit, None)], RES_GAP, chain=True)
+
+
+def chain_rails(row, tie):
+    """A chained row's rails, read from the side each of its nets landed on, so that the taps' sides follow
+    the segment counts, and the dummies' tie above."""
+    pins = [pins for _, pins in row.entries if pins]
+    return [tie, *[p["t"] for p in pins if "t" in p]], [p["b"] for p in pins if "b" in p]
 
 
 def draw_bias(layout, units):
-    unit, cascode, kick, level, mirror, feed, pullup, resistor_unit = (units[name] for name in BIAS_UNITS)
+    (unit, cascode, kick, level, mirror, feed, pullup, boost_unit, switch_n, switch_p, timer_p, diode_switch, mixer_diode,
+     resistor_unit, timer_unit) = (units[name] for name in BIAS_UNITS)
+    n_tap = Tap(layout, "bias_tap", mirror.height)
+    boost_tap = Tap(layout, "bias_boost_tap", boost_unit.height)
+    # the rows of small nfets are too low for a tap with a contact, so their taps set the row's height
+    p_tap = Tap(layout, "bias_p_tap", 2.4, well="p")
+    gate_tap = Tap(layout, "bias_gate_tap", 2.4)
 
-    # R_B
-    resistor_group = Group("resistor", [Row([(resistor_unit, None), (resistor_unit, {"t": "nsrc", "b": "VSS"}),
-                                             (resistor_unit, None)], RES_GAP)],
-                           [(["VSS", "nsrc"], ["VSS"])], dummy="VSS", ring="p")
-
-    # unit device centred among the four K devices, then the cascode and the start-up sink
+    # unit device centred among the four K devices, then the cascode, the start-up sink and the feeds of both boosts
     k_side = {"d": "ndrn", "g": "nbias", "s": "nsrc"}
     diode = {"d": "nbias", "g": "nbias", "s": "VSS"}
+    feed_boost = (unit, {"d": "bsrc", "g": "nbias", "s": "VSS"})
+    feed_mixer = (unit, {"d": "mbsrc", "g": "nbias", "s": "VSS"})
     unit_group = Group("unit", [Row([(unit, None), (unit, k_side), (unit, k_side), (unit, diode),
                                      (unit, k_side), (unit, k_side), (unit, None)], MOS_GAP),
                                 Row([(unit, None), (unit, {"d": "start", "g": "nbias", "s": "VSS"}),
-                                     (cascode, {"d": "pbias", "g": "ncas", "s": "ndrn"}), (unit, None)], MOS_GAP)],
+                                     (cascode, {"d": "pbias", "g": "ncas", "s": "ndrn"}), feed_boost, feed_boost,
+                                     feed_boost, feed_mixer, feed_mixer, feed_mixer, (unit, None)], MOS_GAP)],
                        [(["nbias"], ["VSS", "nsrc", "ndrn", "nbias"]),
-                        (["nbias", "ncas"], ["VSS", "start", "pbias", "ndrn"])],
+                        (["nbias", "ncas"], ["VSS", "start", "pbias", "ndrn", "bsrc", "mbsrc"])],
                        dummy="VSS", ring="p")
 
-    # standard-Vt injector and cascode level diode
-    standard_group = Group("standard", [Row([(kick, None), (kick, {"d": "pbias", "g": "start", "s": "VSS"}),
-                                             (level, {"d": "ncas", "g": "ncas", "s": "VSS"}), (kick, None)], MOS_GAP)],
-                           [(["start", "ncas"], ["VSS", "pbias", "ncas"])], dummy="VSS", ring="p")
+    # standard-Vt nfets: off switches, injector and its switch, the gates' pull-downs, the mixer diodes' switch, level diode
+    # substrate taps in each row, because its middle is more than 15 um from the ring (LU.2)
+    def off(net):
+        return switch_n, {"d": net, "g": "ENB", "s": "VSS"}
 
-    # mirror around its diode, then the cascode feed and the start-up pull-ups
+    switch_row = Row([(switch_n, None), *[off(net) for net in ["IB_SLC", "IB_IF2", "IB_MIX", "nbias", "ncas", "tc",
+                                                                   "IB_IF1", "IB_DET"]],
+                      (p_tap, {"s": "VSS"}), (switch_n, {"d": "ENB", "g": "EN", "s": "VSS"}),
+                      (kick, {"d": "inj", "g": "start", "s": "VSS"}), (switch_n, {"d": "pbias", "g": "EN", "s": "inj"}),
+                      (p_tap, {"s": "VSS"}), (switch_n, {"d": "boostb", "g": "EN", "s": "boostn"}),
+                      (switch_n, {"d": "mboostb", "g": "EN", "s": "mboostn"}),
+                      (switch_n, {"d": "fastb", "g": "ENB", "s": "VSS"}), (switch_n, {"d": "boostn", "g": "tapb", "s": "VSS"}),
+                      (switch_n, {"d": "mboostn", "g": "tapmb", "s": "VSS"}), (switch_n, {"d": "fastb", "g": "tcb", "s": "VSS"}),
+                      (level, {"d": "ncas", "g": "ncas", "s": "VSS"}), (level, {"d": "ncas", "g": "ncas", "s": "VSS"})], MOS_GAP)
+    drive_row = Row([(switch_n, None), (switch_n, {"d": "FAST", "g": "fastb", "s": "VSS"}),
+                     (switch_n, {"d": "FAST", "g": "fastb", "s": "VSS"}), (switch_n, {"d": "boost", "g": "boostb", "s": "VSS"}),
+                     (switch_n, {"d": "mboost", "g": "mboostb", "s": "VSS"}),
+                     (switch_n, {"d": "pboost", "g": "boost", "s": "bsrc"}),
+                     (switch_n, {"d": "pmboost", "g": "mboost", "s": "mbsrc"}),
+                     (diode_switch, {"d": "IB_MIX", "g": "mboost", "s": "mixd"}), (switch_n, {"d": "tc", "g": "start", "s": "VSS"}),
+                     (p_tap, {"s": "VSS"}), (switch_n, None)], MOS_GAP)
+
+    # timer's inverters, each followed by its two minimum inverters
+    # The nfets are the standard group's top row and the pfets the gates group's bottom row, each long nfet's
+    # drain under its pfet's drain, so that the raw node and the node after it join on short links across the gap.
+    # The two minimum inverters stand 2 um apart, which takes the middle node's link that far from the raw
+    # node's. The middle node swings against the raw node, and the 1.5 fF between links 1 um apart
+    # lengthened FAST and the boosts by about 20 ns at ss.
+    chains = [(gate, gate + "r", gate + "n", gate + "b") for gate in ("tc", "tap", "tapm")]
+    raw, middle = tuple(chain[1] for chain in chains), tuple(chain[2] for chain in chains)
+    apart = (Space(2.0), None)
+    n_chains = [[(level, {"d": r, "g": g, "s": "VSS"}), (switch_n, {"d": m, "g": r, "s": "VSS"}), apart,
+                 (switch_n, {"d": b, "g": m, "s": "VSS"})] for g, r, m, b in chains]
+    p_chains = [[(timer_p, {"d": r, "g": g, "s": "VDD"}), (switch_p, {"d": m, "g": r, "s": "VDD"}), apart,
+                 (switch_p, {"d": b, "g": m, "s": "VDD"})] for g, r, m, b in chains]
+    timer_n_row = Row([(switch_n, None), *[entry for chain in n_chains for entry in chain], (switch_n, None)], MOS_GAP)
+    spread = Space(row_width(n_chains[0]) - row_width(p_chains[0]) - MOS_GAP)
+    p_entries = [(switch_p, None), (Space(0.0), None), *p_chains[0], (spread, None), *p_chains[1], (spread, None),
+                 *p_chains[2], (switch_p, None)]
+    offset = left_edge(timer_n_row.entries, 1) + centre(level.pins["d"]) - left_edge(p_entries, 2) - centre(timer_p.pins["d"])
+    assert offset >= 0
+    p_entries[1] = (Space(2 * offset), None)
+    timer_p_row = Row(p_entries, MOS_GAP)
+
+    # the timer's nfets on top, the drive row under them and the switch row at the bottom
+    standard_group = Group("standard", [timer_n_row, drive_row, switch_row],
+                           [([raw, middle, "tc", "tap", "tapm"], [raw, middle, "VSS", "tcb", "tapb", "tapmb"]),
+                            (["fastb", "boostb", "mboostb", "boost", "mboost", "start"],
+                             ["VSS", "FAST", "boost", "mboost", "pboost", "bsrc", "pmboost", "mbsrc", "IB_MIX", "mixd", "tc"]),
+                            (["ENB", "EN", "start", "ncas", "tcb", "tapb", "tapmb"],
+                             ["VSS", *BIAS_OUTPUTS, "nbias", "pbias", "ncas", "tc", "ENB", "inj", "fastb", "boostb", "boostn",
+                              "mboostb", "mboostn"])],
+                           dummy="VSS", ring="p")
+
+    # standard-Vt pfets: enable inverter, off switch of pbias, gates, timer's inverters
+    # an n-tap in the middle of the gate row, because the timer's row widens the ring past 30 um (LU.3)
+    enable_row = Row([(switch_p, None), (switch_p, {"d": "ENB", "g": "EN", "s": "VDD"}),
+                      (switch_p, {"d": "pbias", "g": "EN", "s": "VDD"}), (switch_p, {"d": "boostb", "g": "EN", "s": "VDD"}),
+                      (switch_p, {"d": "mboostb", "g": "EN", "s": "VDD"}), (switch_p, {"d": "rtop", "g": "ENB", "s": "VDD"}),
+                      (switch_p, None)], MOS_GAP)
+    gate_row = Row([(switch_p, None), (switch_p, {"d": "FAST", "g": "fastb", "s": "VDD"}),
+                    (switch_p, {"d": "FAST", "g": "fastb", "s": "VDD"}), (switch_p, {"d": "boost", "g": "boostb", "s": "VDD"}),
+                    (switch_p, {"d": "pboost", "g": "boost", "s": "VDD"}), (switch_p, {"d": "mboost", "g": "mboostb", "s": "VDD"}),
+                    (switch_p, {"d": "pmboost", "g": "mboost", "s": "VDD"}), (gate_tap, {"s": "VDD"}),
+                    (switch_p, {"d": "fastp", "g": "ENB", "s": "VDD"}), (switch_p, {"d": "boostb", "g": "tapb", "s": "VDD"}),
+                    (switch_p, {"d": "mboostb", "g": "tapmb", "s": "VDD"}),
+                    (switch_p, {"d": "fastb", "g": "tcb", "s": "fastp"}), (switch_p, None)], MOS_GAP)
+    gate_group = Group("gates", [enable_row, gate_row, timer_p_row],
+                       [(["EN", "ENB"], ["pbias", "VDD", "ENB", "boostb", "mboostb", "rtop"]),
+                        (["ENB", "tcb", "fastb", "tapb", "boostb", "boost", "tapmb", "mboostb", "mboost"],
+                         ["VDD", "fastp", "fastb", "FAST", "boostb", "boost", "pboost", "mboostb", "mboost", "pmboost"]),
+                        ([raw, middle, "tc", "tap", "tapm"], [raw, middle, "VDD", "tcb", "tapb", "tapmb"])],
+                       dummy="VDD", ring="n")
+
+    # mirror and boost units, each around its own diode, then the cascode feed and the start-up pull-ups
+    # n-taps between pairs of mirror devices and beside the boost units, because the lower parts of their
+    # fingers are more than 15 um from the ring (LU.3)
     def copy(net):
         return mirror, {"d": net, "g": "pbias", "s": "VDD"}
 
-    # n-taps between pairs of devices, because the middle of a 32 um finger is more than 15 um from the ring (LU.3)
-    tap = (Tap(layout, "bias_tap", mirror.height), {"s": "VDD"})
+    def boost(net, gate="pboost"):
+        return boost_unit, {"d": net, "g": gate, "s": "VDD"}
+
+    tap = (n_tap, {"s": "VDD"})
     mirror_row = Row([(mirror, None), copy("IB_SLC"), tap, copy("IB_IF2"), copy("IB_MIX"), tap, copy("pbias"),
                       copy("nbias"), tap, copy("IB_IF1"), copy("IB_DET"), tap, (mirror, None)], MOS_GAP)
-    pullup_row = Row([(feed, None), (feed, {"d": "ncas", "g": "pbias", "s": "VDD"}),
-                      (pullup, {"d": "start", "g": "nbias", "s": "pu1"}),
-                      (pullup, {"d": "pu1", "g": "nbias", "s": "pu2"}),
+    boost_row = Row([(boost_tap, {"s": "VDD"}), (boost_unit, None), boost("IB_IF2"), boost("pboost"),
+                     boost("IB_IF1"), boost("IB_DET"), (boost_unit, None), (boost_tap, {"s": "VDD"}),
+                     (feed, {"d": "ncas", "g": "pbias", "s": "VDD"}), (pullup, {"d": "start", "g": "nbias", "s": "pu1"}),
+                     (feed, {"d": "ncas", "g": "pbias", "s": "VDD"})], MOS_GAP)
+    mixer_boost_row = Row([(boost_tap, {"s": "VDD"}), (boost_unit, None), boost("IB_MIX", "pmboost"),
+                           boost("pmboost", "pmboost"), boost("IB_MIX", "pmboost"), boost("IB_MIX", "pmboost"),
+                           (boost_unit, None), (boost_tap, {"s": "VDD"})], MOS_GAP)
+    pullup_row = Row([(feed, None), (pullup, {"d": "pu1", "g": "nbias", "s": "pu2"}),
                       (pullup, {"d": "pu2", "g": "nbias", "s": "VDD"}), (feed, None)], MOS_GAP)
-    mirror_group = Group("mirror", [mirror_row, pullup_row],
+    mirror_group = Group("mirror", [mirror_row, boost_row, mixer_boost_row, pullup_row],
                          [(["pbias"], ["VDD", "pbias", "nbias", *BIAS_OUTPUTS]),
-                          (["pbias", "nbias"], ["VDD", "ncas", "start", "pu1", "pu2"])],
+                          (["pboost", "nbias", "pbias"], ["VDD", "pboost", "IB_IF1", "IB_IF2", "IB_DET", "ncas", "start", "pu1"]),
+                          (["pmboost"], ["VDD", "pmboost", "IB_MIX"]),
+                          (["nbias"], ["VDD", "pu1", "pu2"])],
                          dummy="VDD", ring="n")
 
-    plan = Floorplan(layout, "kw_bias", [resistor_group, unit_group, standard_group, mirror_group], BIAS_TRUNKS)
+    plan = Floorplan(layout, "kw_bias", [unit_group, standard_group, gate_group, mirror_group], BIAS_TRUNKS,
+                     links=[*raw, *middle])
+
+    # turn-on timer, R_B and the mixer diodes right of the trunks, the timer's capacitor at the bottom
+    plan.capacitor(BIAS_TIMER_CAP, "tc", "VSS")
+    timer_row = tapped_resistor(timer_unit, "rtop", ["tap", "tapm"], "tc", BIAS_TIMER_SEGMENTS)
+    timer_group = Group("timer", [timer_row], [chain_rails(timer_row, "VSS")], dummy="VSS", ring="p")
+    resistor_group = Group("resistor", [Row([(resistor_unit, None), (resistor_unit, {"t": "nsrc", "b": "VSS"}),
+                                             (resistor_unit, None)], RES_GAP)],
+                           [(["VSS", "nsrc"], ["VSS"])], dummy="VSS", ring="p")
+    diodes = [(mixer_diode, {"d": "mixd", "g": "IB_MIX", "s": "VSS"})] * BIAS_MIXER_DIODES
+    diode_group = Group("diodes", [Row([(mixer_diode, None), *diodes, (mixer_diode, None)], MOS_GAP)],
+                        [(["IB_MIX"], ["VSS", "mixd"])], dummy="VSS", ring="p")
+    plan.beside([timer_group, resistor_group, diode_group])
     return plan.finish(BIAS_PORTS)
 
 
