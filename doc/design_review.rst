@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture had a design review before any design work, which worked concrete failing cases through it (R1 to R10), and a second reading added C1 and C2. A review of the first circuit read its netlists, its benches and the waveforms of copies of the CI decks at the nominal draw, and a second reading worked through the benches by hand (F1 to F9). The changes that followed (the cascoded IF stages, the detector's shared tail and supply-following replica, the slicer's sizes, the drawn kw_bias and three rows of the project's own) were reviewed again from the specification and the changed plan alone, with numbers worked by hand and one short script (A1 to A8). Each row below gives the failing case, its severity, the fix taken into the design or the reason for none, and the run that covers it, with whether that run has been made and what it gave.
+The architecture had a design review before any design work, which worked concrete failing cases through it (R1 to R10), and a second reading added C1 and C2. A review of the first circuit read its netlists, its benches and the waveforms of copies of the CI decks at the nominal draw, and a second reading worked through the benches by hand (F1 to F9). The changes that followed (the cascoded IF stages, the detector's shared tail and supply-following replica, the slicer's sizes, the drawn kw_bias and three rows of the project's own) were reviewed again from the specification and the changed plan alone, with numbers worked by hand and one short script (A1 to A8). A review of the drawn core, the model and the correlator read what had landed and tried the README's first command on a fresh clone (G1 to G9). The plan for an off state and a listening mode was reviewed from the specification and the plan alone (L1 to L5), and its changed blocks again, with their ports and benches, by a fresh reader who reported faults with failing cases (P1 to P7). Each row below gives the failing case, its severity, the fix taken into the design or the reason for none, and the run that covers it, with whether that run has been made and what it gave.
 
 Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README. Runs named "signoff sim" are single benches at the corners given, and "schematic" or "extracted core" says which netlist of kw_bias, kw_mixer and kw_if1 was simulated.
 
@@ -18,7 +18,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - At ss, 1.4 V, 0 C with high passives, one 50 ns detector pole leaves 6 to 11 mV of a 3 mV mark at the following space sample, which is the whole space margin.
      - Two matched RC sections of about 20 ns on each of DET and REF, and a slicer decision time counted from a 300 mV overload.
-     - detslicer at ss prints DET - REF 50 ns before each space sample after a mark (det_ref_mv_1, det_ref_mv_2) over the 40 draws, and rx_burst prints the slicer input at 1.25 us (slicer_1250_mv). Run in CI on the schematic of kw_det and kw_slicer: detslicer resolved 40 of 40 draws at ss with a least margin of 23.2 mV (draw 7), and the residue 50 ns before the space samples stayed on the space side by at least 40ID. The decision time from a 300 mV overload is a row of its own (F3).
+     - detslicer at ss prints DET - REF 50 ns before each space sample after a mark (det_ref_mv_1, det_ref_mv_2) over the 40 draws, and rx_burst prints the slicer input at 1.25 us (slicer_1250_mv). Run in CI on the schematic of kw_det and kw_slicer: detslicer resolved 40 of 40 draws at ss with a least margin of 20.8 mV (draw 7), and the residue 50 ns before the space samples stayed on the space side by at least 20.4 mV (draw 7). The decision time from a 300 mV overload is a row of its own (F3).
    * - R2
      - high
      - A threshold current fed straight into the replica load through the bench's 1 Mohm source resistance loses 1.1 to 1.5 uA of 1.67 uA, so the step follows VDD and corner.
@@ -33,7 +33,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - The quad common source follows the LO high level, so a short gm pair loses 0.35 to 0.47 V of Vds and 0.8 to 2.5 dB of gain through DIBL.
      - gm pair of L 1 um or more with no tail, wide lvt quad, input coupling caps at least 8 times the gm pair's gate capacitance.
-     - mixer prints the gm-pair current at both LO levels beside droop_db, at every corner. Run in CI on the extracted core: conversion gain 11.05 to 12.05 dB and droop at most 0.75 dB (ss). On the schematic the gain is 12.06 to 12.86 dB over tt, ss and ff and 12.00 to 12.81 dB over the crossings (make oppoints, make crossings).
+     - mixer prints the gm-pair current at both LO levels beside droop_db, at every corner. Run in CI on the extracted core: conversion gain 10.94 to 12.05 dB and droop at most 0.76 dB (ss). On the schematic the gain is 12.06 to 12.86 dB over tt, ss and ff and 12.00 to 12.81 dB over the crossings (make oppoints, make crossings).
    * - R5
      - medium
      - At ss, 1.4 V, 0 C an IF input common mode of 0.8 V leaves the tail 0.08 to 0.12 V, so the stage current follows the common mode.
@@ -48,7 +48,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - low
      - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.
      - The power at ff is reported beside the row.
-     - rx_burst prints supply_mw at every corner it runs. Run in CI: 0.681 mW at tt with 1 mV, and 0.679, 0.403 and 0.913 mW at tt, ss and ff with 3 mV. It counts the 17 uA threshold source, which is fed from the supply.
+     - rx_burst prints supply_mw at every corner it runs. Run in CI: 0.686 mW at tt with 1 mV, and 0.683, 0.400 and 0.922 mW at tt, ss and ff with 3 mV. It counts the 17 uA threshold source, which is fed from the supply.
    * - R8
      - low
      - A model without the detector poles and the slicer delay settles at once and shows margin where the transistors fail.
@@ -63,12 +63,12 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - low
      - Adding a root-2 image factor on top of referring through (2/pi) gm RL counts the image band twice.
      - No further factor is applied.
-     - noise prints the held-state output density, the conversion gain used and the result. Run in CI with the extracted core: 12.10 nV/rtHz at tt, which misses the stretch limit of 12 nV/rtHz. The row gates nothing.
+     - noise prints the held-state output density, the conversion gain used and the result. Run in CI with the extracted core: 12.08 nV/rtHz at tt, which misses the stretch limit of 12 nV/rtHz. The row gates nothing.
    * - C1
      - high
      - A start-up circuit that never fires leaves the loop at zero current, which is already its final value when the ramp ends, so a settling time taken against the ramped run's own final value reads about 0 and passes.
      - startup takes its reference current from a separate operating-point run in the same deck, checks it against the design current, and prints the whole remaining time with started = 0 when the ramped current never reaches it. The planted fault startup_never_injects shows the row failing.
-     - startup at every corner with both ramps, and the fault run. Run in CI: settle_us is at most 4.68 us (ss, 1 us ramp), and the fault run shows bias_startup failing with the start-up device's drain moved.
+     - startup at every corner with both ramps, and the fault run. Run in CI: settle_us is at most 6.41 us (ss, 1 us ramp), 4.68 us before the power-down devices; the fault run showed bias_startup failing with the start-up device's drain moved in the CI run before this one, and this run's fault runs had not been reached when this was written.
    * - C2
      - medium
      - The port table does not say whether addr[15] or addr[0] is the first bit on air, so a correlator and a transmitter can disagree while a bench written with the RTL passes.
@@ -83,7 +83,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - kw_if2's output common mode follows VDD through its loads and reaches the detector gates through the 2 pF couplers, while the replica gates followed only through their 300 kohm links. In rx_burst at tt, 1 mV, 20 mV of ripple between 0.5 and 5 MHz moved DET - REF by 15 to 40 mV.
      - The detector and replica pairs share one tail in an isolated p-well tied to the common source. The replica gate node MID is coupled from two copies of kw_if2's load, so it carries the ripple that the detector gates carry. Both IF stages have a cascoded tail with filtered gates, because the mark's step moved with the IF gain, which moved with the supply. The detector gates are biased through 150k, so ripple below 0.9 MHz reaches the common source reduced, and the gate trunks of the drawn kw_if1 are balanced. The row det_supply_rejection (at most 0.1 mV/mV, every corner, no carrier and a 3 mV mark) is the project's own.
-     - det_supply in CI: 0.063, 0.083 and 0.088 mV/mV with a 3 mV mark and 0.042, 0.046 and 0.044 mV/mV with no carrier at tt, ss and ff, on the extracted core. The attempts are in doc/failures.rst, under the detector reference and the supply ripple with the extracted core.
+     - det_supply in CI: 0.100, 0.110 and 0.107 mV/mV with a 3 mV mark and 0.044, 0.047 and 0.046 mV/mV with no carrier at tt, ss and ff, on the extracted core, so the row is missed with a mark at ss and ff and open on signoff/pending; before the power-down and turn-on devices it was 0.063, 0.083 and 0.088 mV/mV with a mark. The attempts are in doc/failures.rst, under the detector reference and the supply ripple with the extracted core.
    * - F3
      - medium
      - The slicer's decision time from overload was never measured. At ss, 3 mV, DET - REF reached -269 mV in a mark, and DOUT fell 72 ns after DET crossed REF.
@@ -98,7 +98,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - startup and bias_loop loaded kw_bias with unit 2/1 lvt diodes instead of the blocks' own input devices, so the mirrors' drain voltages and the start-up differed from the receiver's.
      - Both benches load kw_bias with the real blocks.
-     - startup and bias_loop in CI: settling at most 4.68 us (ss, 1 us ramp) and return ratio at most -4.62 dB (ff).
+     - startup and bias_loop in CI: settling at most 6.41 us (ss, 1 us ramp) and return ratio at most -4.69 dB (ff).
    * - F6
      - low
      - The threshold source in rx_burst was fed from ground, outside the supply that supply_mw measures.
@@ -158,4 +158,141 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - low
      - The power budget left out the detector's and the IF stages' reference legs and the threshold source, and the IF tails' 10 us gate filters make the chain's power-up about 50 us, which bias_startup does not cover.
      - The power is measured with every leg and the threshold source. The chain's power-up is measured outside CI and stated in the README.
-     - rx_burst (R7). make powerup (powerup bench, extracted core): the IF stage currents are within 2% of their final values 54.6, 62.6 and 48.1 us after a 1 us supply ramp at tt, ss and ff, and DET - REF is within 2 mV of its final value after 44.2, 50.6 and 39.4 us.
+     - rx_burst (R7). make powerup (powerup bench, extracted core, EN tied high): the IF stage currents are within 2% of their final values 3.2, 63.5 and 44.6 us after a 1 us supply ramp at tt, ss and ff, and DET - REF is within 2 mV of its final value after 3.7, 51.2 and 36.0 us; at ss and ff the timer runs out before the bias starts (P5).
+   * - G1
+     - high
+     - The correlator bench's reference copied kw_corr's own equations for the record, the mark guard and wake, so a kw_corr whose clear never resets the mark guard passed all 1,325 checks.
+     - The reference is worked out from the keyed bits, the clears and the fixed latency of a keyed bit reaching the record, and holds no copy of the correlator's registers. Cases: a mark, clear, then 16'h0000 over 20 quiet bits must not wake; a mark sampled on the clearing edge survives it. The mutant is the planted logic fault kw_corr_clear_keeps_mark.
+     - logic (signoff sim at tt, RTL with the model fitted at ss): 0 failures of 1,468 checks; with kw_corr_clear_keeps_mark applied to a copy, 2 failures, and with kw_corr_bit_order, 52. In the CI run of this design: 0 failures of 1,468 and no unknown output after reset. That run's fault runs had not been reached when this was written.
+   * - G2
+     - high
+     - With an address whose match persists (16'h0000 after a mark and then silence, 16'hFFFF under a long carrier), a one-cycle clear on a matching edge left wake set for ever.
+     - A match beats clear only on the edge where it first becomes true. The datasheet states the rule and that 16'hFFFF, and 16'hFFFE where one space follows the preamble, match every burst with a carrier preamble.
+     - logic, cases "clear while 16'h0000 still matches in silence" and "16'hFFFF cleared while it matches under 40 bits of carrier": both pass in the run of G1.
+   * - G3
+     - medium
+     - The correlator bench read the committed model/parameters_ss.txt, which no row compared with the fit, from a make target that ignored the model run's exit status.
+     - The model bench at ss prints the worst difference between the committed parameters and its own fit over each parameter's tolerance (2% for gains, poles, coefficients and times; 0.2 mV for offset and hysteresis), under the row model_parameters (1 or less). `make model-params` fails when the bench's run fails. The datasheet says which parameters the logic bench used.
+     - make model-params ran the model bench at ss on the extracted core and wrote the file from its fit, so the committed parameters are that fit; a CI run of this design, stopped before it ended, printed 1.2e-7 tolerances (IF1_F_LP) at ss.
+   * - G4
+     - medium
+     - The detector and slicer models were never compared with the transistors, and kw_det_m had no unit test, so a factor of 2 in kw_det_m passed every test.
+     - Rows model_detector_fit (10% or less) and model_slicer_fit (20% or less) at every corner; unit tests of kw_det_m and kw_slicer_m against their equations.
+     - model: detector fit error 3.81% (tt), 4.11% (ss), 3.22% (ff); slicer fit error 4.17%, 3.72% and 3.70% (CI model at tt and ff, make model-params at ss, extracted core). The unit tests caught six mutants, each run once on a copy (section below).
+   * - G5
+     - medium
+     - model_gain compares the model's chain gain with IF gains fitted from the same chain at 20 MHz, so it could not fail for a wrong stage model.
+     - Row model_margin: within one bench at ss, the model's least margin of the 1011 burst at 3 mV against the transistors' (rx_burst through signoff's netlist), within 3 mV.
+     - model at ss (make model-params, extracted core): 1.04 mV, the model's 28.48 mV against the transistors' 27.44 mV.
+   * - G6
+     - medium
+     - A CW signal of about a third of the carrier's amplitude from the image (360 MHz) to 433 MHz turns the spaces of a 3 mV burst into marks at tt: nothing selects the channel.
+     - Open. The receiver's selectivity is measured in the work that draws the whole chain: the tolerated interferer against frequency from the model with transistor spot checks, and the RF filtering the IP needs, in the datasheet.
+     - Not run.
+   * - G7
+     - low
+     - The logic bench's clock rose 125 ns into the bit while called mid-bit; the model decks held kw_if2's ss source at every corner; the IF limit level fell back to 10 V without a word when its fit failed; benches/logic/correlator.sh did not change to the project root; the wait for the match cycle had no time-out; the setup slack was not explained; the R1 row was garbled.
+     - The clock rises 250 ns into each 500 ns bit and the datasheet gives the figure; the model's detector and slicer decks take kw_if2's source from the corner's own ifchain run; a failed IF limit fit fails the bench; the script changes to the root; the wait times out; the datasheet says what the setup slack is made of; R1 is mended.
+     - logic and model runs of G1 and G3; flow (signoff sim): setup slack 392.2 ns at ss_100C_1v40, which is the 500 ns period less the 100 ns input delay, 8.8 ns of path (7.1 ns of it hold buffers) and the clock's arrival. CI flow: no routing violation, setup slack 392.2 ns and hold slack 0.226 ns.
+   * - G8
+     - low
+     - The layout figure showed three cells with no names or pins.
+     - layout/plot.py writes cell names, pin names with leaders and a 20 um scale bar.
+     - make layout-png, doc/core_layout.png, from the layout of this change.
+   * - G9
+     - high
+     - On a fresh clone `make rx`, the README's first command, stopped with "there is no file build/gds/kw_bias.gds". The README put three sections between the block diagram and the table of results.
+     - Every make target that simulates a drawn cell builds the layout first. CI clones the repository into an empty folder and runs `make rx` there beside the tests, and fails if it fails. The README opens with what the IP is, its block diagram and its table of results.
+     - CI: `make rx` on a fresh clone ran beside the tests and printed the five samples 0, 1, 0, 1, 1 of 1011 at 1 mV (bit errors 0, margin 12.4 mV). The check that fails CI when it fails had not yet been reached when this was written, because it waits for the tests.
+   * - L1
+     - high
+     - The host's bit clock has no fixed phase to the transmitter's bits, and in listen mode it starts at any instant. At ss the slicer follows a mark-to-space edge about 170 ns late, so about a third of the phases can lose the address.
+     - The correlator will sample on both clock edges into two records and wake on either (the listening-mode logic, later work). The wake bench on transistors already decodes with two kit flip-flops, one on each edge, and counts a bit when either record is right throughout.
+     - wake: not yet run on this design; the CI run had not reached it when this was written. The correlator's two records and the phase sweep of the logic bench are not built yet.
+   * - L2
+     - high
+     - The clk-domain flag that ends a window freezes when the host stops its clock, so either the next window is blocked or the chain stays on 61 to 92 us longer.
+     - The scheduler's clocking (clk_slow holds the clk domain in reset after en_rx falls) is part of the listening-mode logic, later work.
+     - Not built, not run.
+   * - L3
+     - high
+     - Holding the 10 pF gate filters through the off period fails: switch leakage at ff and 70 C moves them 5 mV in 1 ms against 1.5 mV for 2% of current; bypassing them charges 10 pF from about 3 uA at ss in 2.5 us.
+     - Bypass only. FAST, from a timer in kw_bias, bypasses every gate filter from EN low until about 1.5 us after the bias runs, and boosts the bias outputs for the first part of it; the IF stages' replica nodes are driven by eight-times copies, kw_det's gate bias by a four-times copy, and the mixer's gates and couplers by nine more copies of its bias diode with nine times its current.
+     - turn_on (signoff sim, extracted core): 1.98, 2.53 and 1.69 us at tt, ss and ff, the worst of two turn-ons. Over the 40 draws at ss the row is not met (signoff/pending).
+   * - L4
+     - medium
+     - Leakage rises 130 to 500 times from tt at 27 C to ff at 70 C, so 0.1 uA at tt would be 13 to 50 uA at ff.
+     - Rows: off current 2 uA or less at every corner (binding at ff, 70 C), listen power 1 uW or less at tt and 5 uW or less at ff.
+     - listen (signoff sim, extracted core): off current 22 nA at tt, 1.4 nA at ss, 1.42 uA at ff; listen power 0.719 uW at tt and 3.46 uW at ff.
+   * - L5
+     - medium
+     - A burst row that starts after four quiet listen bits contradicts the scheduler, which turns the chain off just as the burst arrives, and no case had a carrier present at turn-on.
+     - The wake bench runs the carrier from before EN rises through ten bit periods from EN (the six turn-on bits and four listen bits), then a space and 1011, with EN, the LO and ITH rising together, at 3 mV at every corner and 1 mV at tt.
+     - wake: not yet run on this design; the CI run had not reached it when this was written.
+   * - P1
+     - high
+     - The charge that turn-on must put on the gate filters, the mixer's 12 pF couplers and the detector's couplers is about 30 pC; at ss the bias gives 3.9 uA, so a boost of the first 0.7 us leaves the mixer's gates short and the chain settles after 5 us.
+     - The mixer has a boost of its own that lasts longer, ending at a second tap of the timer, with nine copies of its bias diode switched onto IB_MIX, so the couplers charge at ten times the rate without overshoot; FAST also ties each IF stage's gate-bias node cmh to its fast copy.
+     - turn_on at ss (signoff sim, schematic): 5.33 us before; with the extracted core 6 us (never) after the drawn cells' wiring, and 2.53 us after the changes in doc/failures.rst (signoff sim, extracted core).
+   * - P2
+     - high
+     - With EN low the output devices' leakage flows into the blocks' diodes and is multiplied by their mirrors, and the IF stages' filtered tail gates keep their tails on for a filter time constant after EN falls (about 1 nJ a stage).
+     - kw_bias pulls every output to VSS with EN low, and FAST is high whenever EN is low, so each filtered gate follows its bias to VSS.
+     - turn_on at tt: 37 uA still flowing 4 us after EN fell before FAST was held high with EN low, 0.55 uA after. listen (signoff sim, extracted core): 22 nA at tt, 1.42 uA at ff.
+   * - P3
+     - high
+     - A series NMOS switch in ITH's path cannot carry 17 uA at ss, 1.4 V, 0 C, where the mirror's diode sits near 0.79 V.
+     - The threshold switch is a transmission gate with its PMOS 32/1 lvt, and the diode and its 10 to 1 copy share the gate node behind it, so the switch's drop is outside the ratio; with EN low the mirror's gate is held at VSS.
+     - wake and turn_on at ss print ITH's current; listen prints it with EN low, 0.17 nA at tt and 19.8 nA at ff (signoff sim, extracted core). The wake run at ss has not been made on this design.
+   * - P4
+     - medium
+     - Bypass switches on nodes at 0.65 to 0.9 V: an NMOS alone does not conduct at ss and 1.4 V, nor a PMOS alone.
+     - Every bypass on those nodes is a transmission gate; the mixer's gates sit near 0.45 V and take an NMOS.
+     - turn_on at every corner (L3).
+   * - P5
+     - medium
+     - A host that ties EN high through a 100 us supply ramp: an RC timer started by EN would run out before the bias starts, and the chain would wait for its 10 us filters.
+     - The timer capacitor is held discharged while the start-up node is high, so T_FAST counts from the bias running; with EN low the start-up is armed again, since nbias is held at VSS and the pull-up chain is on. The planted fault bias_rearm_lost gates the injector's switch with the wrong polarity.
+     - startup at both ramps with EN tied high (bias_startup), bias_enable (bias_enable_settle) and the fault run: CI startup settles within 6.41 us at most (ss, 1 us ramp); bias_enable (signoff sim, extracted kw_bias) 0.58, 0.89 and 0.55 us at tt, ss and ff; the fault run in CI had not been reached when this was written. The case itself is not fully met: make powerup (extracted core, run once outside CI) shows that at ss and ff a 1 us ramp first leaves the beta multiplier with nearly no current and the start-up already released, so the timer runs out before the bias starts, and the IF stages settle after 63.5 us at ss and 44.6 us at ff (3.2 us at tt). It stays open, with the changes tried in doc/failures.rst.
+   * - P6
+     - medium
+     - The wake row's pass rule was undefined for two records, and the preamble was counted from EN while the scheduler listens 4.5 to 6.5 us after it.
+     - A bit counts when either flip-flop's record is right throughout (bit_errors is the smaller of the two counts), and the carrier runs from before EN through ten bit periods from EN, which covers the listen bits.
+     - wake (L5).
+   * - P7
+     - low
+     - The plan's average power did not say what it counts.
+     - listen_uw counts the receiver's supply, including the host's threshold mirror output, which is fed from it, over one window and the rest of a 7.8 ms period at the off current read a millisecond after the window; it does not count the host's reference, its LO or the scheduler's logic, which is later work.
+     - listen (L4).
+
+
+Mutants of the detector and slicer models
+-----------------------------------------
+
+The unit tests of kw_det_m and kw_slicer_m were run once against six mutants, to show that they catch a factor of 2, a swapped sign and a parameter that the module ignores. Each mutant was a scratch copy of model/ and tests/ with one line of the module changed, tested from the copy's root with `python3 -m unittest tests.model.test_blocks` (10 tests). The mutants are not kept in the repository. Every mutant made the run exit 1, and the tests not listed passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Mutant
+     - Edit
+     - Tests that failed
+   * - kw_det_m, factor of 2
+     - DET's first pole settles to V_TH - step instead of half of it
+     - test_quiet_outputs_split_the_threshold_step, test_square_law_at_a_small_level, test_saturation_at_a_large_level, test_tone_gives_the_mean_of_the_square_law, and test_each_output_through_its_own_poles at all six delays
+   * - kw_det_m, swapped sign
+     - REF's first pole settles to half of V_TH - step, the sign of DET's, instead of half of step - V_TH
+     - the same five tests, with all six delays
+   * - kw_det_m, missing parameter
+     - REF's first pole takes F_DET1, so F_REF1 is ignored
+     - test_each_output_through_its_own_poles at 10, 25, 50 and 100 ns
+   * - kw_slicer_m, factor of 2
+     - the overdrive is integrated twice over, so the decision comes at Q / 2
+     - test_decision_time_against_overdrive at 10 and 40 mV, test_trip_points_on_slow_ramps
+   * - kw_slicer_m, swapped sign
+     - the input difference is taken as INP - INN + OFFSET
+     - test_decision_time_against_overdrive at 10 mV, test_trip_points_on_slow_ramps
+   * - kw_slicer_m, missing parameter
+     - the input difference is taken as INP - INN, so OFFSET is ignored
+     - test_decision_time_against_overdrive at 10 mV, test_trip_points_on_slow_ramps

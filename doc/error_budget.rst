@@ -19,7 +19,7 @@ Signal path
      - 3.00 mV peak
      - CI ifchain within the model bench, read as the 400 MHz component
    * - kw_mixer, conversion
-     - 11.05 dB
+     - 10.94 dB
      - 10.7 mV
      - CI mixer, extracted
    * - kw_if1
@@ -57,7 +57,7 @@ The space samples set the margin. With no carrier the slicer input (REF - DET) s
    * - Residue of the mark at the space sample 250 ns after it
      - -1.3
      - CI rx_burst at ss (27.4 mV at 1.25 us), extracted core
-   * - Supply ripple of 20 mV, 100 kHz to 10 MHz, no carrier (0.046 mV/mV)
+   * - Supply ripple of 20 mV, 100 kHz to 10 MHz, no carrier (0.047 mV/mV)
      - -0.9
      - CI det_supply, extracted core
    * - Detector, replica, loads and ITH mirror, 3 sigma over 40 draws (sigma 2.17 mV)
@@ -75,7 +75,7 @@ The space samples set the margin. With no carrier the slicer input (REF - DET) s
 
 The slicer's trip points are read from a triangle of 5 mV/us, so they include the slicer's lag on that ramp, about 1.4 mV by the model's decision law. The model's static hysteresis at ss is 3.5 mV (CI model bench, slicer run, schematic). The worst single draw of the slicer falls at -10.9 mV and the worst of the detector sits at 24.9 mV, so even those two together would leave about 12 mV after the residue and the ripple.
 
-The 40 draws of the whole receiver at ss (CI rx_burst, extracted core) give a least slicer-input margin of 23.3 mV (draw 7), against a mean of 27.6 mV and a sigma of 2.27 mV, in line with the detector's spread above. Every draw decoded.
+The 40 draws of the whole receiver at ss (CI rx_burst, extracted core) give a least slicer-input margin of 21.2 mV (draw 7), against a mean of 27.4 mV and a sigma of 2.94 mV, in line with the detector's spread above. Every draw decoded.
 
 Mark samples
 ------------
@@ -90,4 +90,43 @@ The detector's outputs have two poles each, at 5.7 and 20.8 MHz at ss (CI model 
 Noise
 -----
 
-The input-referred noise is 12.28 nV/rtHz at ss and 12.10 nV/rtHz at tt (CI model bench and CI noise, extracted core, an estimate from .noise with the quad held). Over the IF stages' bandwidth of about 40 MHz it is about 0.08 mV rms at the input, against the 3 mV carrier. The model with this noise added made no wrong sample of 200 at 3 mV at ss, and 117 of 200 at 1 mV, which is below the model's noiseless edge at ss (CI model bench, model).
+The input-referred noise is 12.31 nV/rtHz at ss and 12.08 nV/rtHz at tt (make model-params and CI noise, extracted core, an estimate from .noise with the quad held). Over the IF stages' bandwidth of about 40 MHz it is about 0.08 mV rms at the input, against the 3 mV carrier. The model with this noise added made no wrong sample of 200 at 3 mV at ss, and 117 of 200 at 1 mV, which is below the model's noiseless edge at ss (CI model bench, model).
+
+Turn-on
+-------
+
+The turn-on row allows 3 us from EN rising until every current of the chain is within 2% of its final value and DET - REF within 2 mV of its quiet value, with the LO and ITH starting with EN and no carrier. At ss, extracted core, the second turn-on after 5 us with EN low spends it as below (signoff sim turn_on at ss, extracted core, the same design as the last CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 36
+
+   * - Event
+     - us from EN
+     - Run, netlist
+   * - kw_bias's outputs within 2% (IB_SLC, which takes no boost)
+     - 0.51
+     - signoff sim turn_on at ss, extracted core
+   * - The boost of the IF stages' and the detector's bias ends
+     - about 0.8
+     - kw_bias's timer at 0.35 of R; bias_enable prints the mixer's boost only
+   * - IB_IF1, IB_IF2 and IB_DET within 2%, after the boost
+     - 0.94
+     - signoff sim turn_on at ss, extracted core
+   * - IB_MIX within 2%, after the mixer's longer boost
+     - 1.73
+     - signoff sim turn_on at ss, extracted core
+   * - FAST falls, filters back in place
+     - 2.19
+     - signoff sim bias_enable at ss, extracted kw_bias
+   * - The mixer's, IF stages' and detector's supply currents within 2%
+     - 2.31 (kw_slicer's, the last; kw_if1's 2.28)
+     - signoff sim turn_on at ss, extracted core
+   * - DET - REF within 2 mV of its quiet value
+     - 2.53
+     - signoff sim turn_on at ss, extracted core
+   * - Left of the 3 us row
+     - 0.47
+     - 
+
+What is left when FAST falls is held by the 1 Mohm and 10 pF gate filters for about 10 us, so every current must already be within its band when FAST falls: 1.6 mV left on an IF stage's tail gate is 3% of its current. The overshoot of that gate after the boost decays with about 0.27 us, and the boost's end was placed so that five of those time constants pass before FAST falls at ss (doc/failures.rst). The same holds for each block's fast copy against its own bias, which mismatch moves: in the CI run of this design, 19 of the first 23 draws at ss took 2.46 to 2.78 us, and draws 9, 12 and 14 took 3.43, 3.04 and 3.33 us while in draw 1 the detector's current was still outside its band at the end of the 3.5 us record, which is why the mismatch row is open on signoff/pending.

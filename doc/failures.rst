@@ -158,3 +158,71 @@ CI over its 30 minutes
 
 The first whole CI run with the model bench, the correlator's bench and its flow took 30 min 37 s. The receiver's rows took 1,706 s on 8 cores and its faults 103 s, most of them the model bench run once for the kw_if2 fault with its six decks in series. The model bench now runs its decks side by side, the core's configuration runs beside the receiver's, and lo_start uses a 50 ps step cap. At 50 ps lo_start gave the same settling time as at 25 ps (0.6109 us in the slowest draw at ss, and 0 at tt and ss), with its final values within 0.02 mV, in about 60% of the time (ngspice on copies of the CI decks).
 
+
+A floating FAST net stopped the operating point
+-----------------------------------------------
+
+When the FAST port was first added, before its timer was built, the net was left open in kw_rx. ngspice's operating point then failed to converge, and, as a failed operating point does, the transient went on from a transient one without a word, so lo_start at tt ran from a wrong state. kw_bias held FAST low through a minimum NMOS until the timer was built, and lo_start at tt gave 0 us and 26.48 mV again, its figures before the port (signoff sim, schematic).
+
+An LO edge on an envelope corner stopped the wake bench
+-------------------------------------------------------
+
+The first wake bench started its LO pulses at the instant EN rose, where the carrier's envelope also had a corner, and ngspice stopped with "timestep too small" at tt. The LO pulses now start 0.3 ns after EN, and the run decoded without error at 3 mV (signoff sim, wake, schematic).
+
+The IF stages' tails stayed on after EN fell
+--------------------------------------------
+
+With FAST low while EN was low, the IF stages' tail and cascode gates kept their charge on 10 pF behind 1 Mohm when kw_bias pulled their bias to VSS, and the chain still drew 37 uA from the supply 4 us after EN fell (turn_on at tt, the second turn-on's off period). FAST is now high whenever EN is low, so every filtered gate follows its bias node to VSS, and the reading fell to 0.55 uA, the rest being the charge of the gates decaying through their diodes. A millisecond after a window the supply current is 21 nA at tt (listen).
+
+The mixer's couplers were short of charge at ss
+-----------------------------------------------
+
+The first timer boosted every bias output about 4.5 times for its first 0.7 us. The mixer's two 12 pF couplers and its gm pair take about 13 pC at ss, and with that boost the gm pair's current was within 2% of its final value only 5.3 us after EN (signoff sim, turn_on at ss, schematic), while at tt the boost pushed IB_MIX above its final voltage. Nine copies of the mixer's bias diode now join IB_MIX while its boost of about nine times runs, so the node heads for its final voltage at ten times the rate, and the mixer's boost has a branch of its own that ends later, at a second tap of the timer. The mixer then settled in 1.54 to 1.56 us at ss (signoff sim, turn_on at ss, schematic).
+
+The IF stages' gate bias lagged after FAST at ss
+------------------------------------------------
+
+After the mixer was mended, the IF stages' currents still fell by about a quarter when FAST ended at ss and took microseconds to come back, and DET - REF swung by more than 100 mV meanwhile. Their pair's gate bias node cmh sits on a 5 pF bypass that only the stage's own 2.5 uA mirror charged, so it was still low when FAST ended and held the pair's source, and the cascoded tail with it, near triode. FAST now also ties cmh to the eight-times copy's lift node. With a 2.6 pF timer the turn-on was then 2.51 us at ss for the first turn-on and 3.37 us for the second, after 5 us with EN low, where kw_if2's current was the last to settle (signoff sim, turn_on at ss, schematic).
+
+Three further attempts did not shorten the second turn-on at ss, each run through signoff sim on the turn-on bench at ss on the schematic. A transmission gate on the copies' gates in place of the switch in their sources, which an operating point showed to be 21 mV off the stage's replica at ss, left the IF stages' currents 2 to 3% high when FAST ended, and they never settled in the record. Three copies of the IF stages' input diode on IB_IF1 and IB_IF2 during the boost, to stop the tail gates' overshoot, slowed the copies' mirrors and gave 6 us (never) and 3.83 us. Two minimum inverters after each timer inverter, which the drawn cell needs, gave 2.53 and 3.75 us with the source switch. The second turn-on at ss stays open on signoff/pending with its figure from CI. What holds it is kw_if2's replica nodes, which the 5 us off period leaves partly charged through their diodes, so that the boost takes them further above their final value than from a discharged start.
+
+Design copies run without the kit's compatibility mode
+-------------------------------------------------------
+
+While the turn-on was being designed, copies of the turn-on deck were run in plain ngspice to dump waveforms. They ran without the start-up file that signoff writes, whose `set ngbehavior=hsa` the kit's models need, and gave IF currents 5% away from signoff's for the same netlist (56.8 against 54.2 uA at ss). Every figure in these notes and in the documents comes from signoff's runs; the copies now run with signoff's start-up file.
+
+The timer's wiring in the drawn kw_bias
+---------------------------------------
+
+The first drawn timer made FAST 17% longer than the schematic's at tt and 32% at ss (bias_enable, extracted kw_bias), because each timer inverter's weak 0.42/8 nfet pulled its output's trunk of about 33 fF through a slow input ramp. Two minimum inverters beside each timer inverter now drive the trunks, which brought the excess to 12% at tt and 16% at ss, and the timer capacitor went from 2.6 to 2.3 pF so that FAST in the drawn cell is about as long as the schematic was designed for.
+
+The beta multiplier's restart in the drawn kw_bias
+-------------------------------------------------
+
+With the drawn kw_bias, IB_SLC took 1.21 us at ss to come back within 2% after EN had been low for 5 us, against 0.29 us on the schematic (signoff sim, bias_enable at ss, extracted and schematic). Waveforms of a copy of the bench, run with signoff's start-up file, showed two causes. The end of the boost kicked pbias by about 3 mV through 4 fF of wiring to boostb and 4 fF to pboost, rails that ran beside pbias's; pbias's rails now lie between VDD's and quiet nets, which took the figure to 1.11 us. The larger cause was the cascode's gate ncas, held at VSS with EN low, which its 0.6 uA feed charged through about 0.3 pF of wiring back to 0.9 V only 0.6 us after EN rose, starving the K side meanwhile (at 0.15 us ncas was at 0.30 V, against 0.93 V on the schematic). Two feeds and two level diodes in parallel, the same current density at twice the current, brought the figure to 0.51 us (signoff sim, bias_enable at ss, extracted kw_bias). A slower fall of the boost's gate and 0.5 pF on pbias were each tried on a copy of the extracted netlist and each made it slightly longer (1.13 and 1.16 us).
+
+The IF stages' tail current after FAST at ss
+--------------------------------------------
+
+With the drawn core the turn-on at ss failed in both turn-ons: kw_if2's supply current was still 2 to 3% above its final value 6 us after EN rose, and kw_if1's took 4.4 us (signoff sim, turn_on at ss, extracted core). Copies of the bench, one turn-on recorded for 6 us and run with signoff's start-up file, dumped the stages' nodes. The tail gate TG sits on a 1 Mohm and 10 pF filter that FAST bypasses. kw_bias's boost drives it some 90 mV above its final voltage, and after the boost the overshoot decays with about 0.27 us, so when FAST ended at ss TG was still 1.6 mV high on the schematic (1.2 mV extracted), which the filter then held for 10 us: the tail current is 3% high per 1.6 mV. At ss the tail's drain also sits only 0.18 V above VSS, where its current follows the cascode's gate, and so follows the replica node too (extracted, 25 mV high when FAST ended).
+
+Four changes were simulated on those copies at ss, one turn-on, schematic core:
+
+- A longer source resistor in the replica and its fast copy (87.5 to 110 um and to 130 um, 10 to 12.6 and 14.9 um) to raise the tail's drain: 4.48 and 4.06 us, against 5.15 us before.
+- A smaller boost on IB_IF1 and IB_IF2 (boost units of 4, 6 and 2.4 um for 12 um) to avoid the overshoot: 6 us (never) in each, because the replicas' fast copies, mirrored from the same node, then charged the replica nodes too slowly.
+- The boost's tap moved to 0.5 and to 0.4 of R from tc: 6 us (never), because the tap then starts so close to its inverter's threshold at ss that the boost ends before the replica nodes have charged.
+- The tap at 0.35 of R: 2.11 us at ss, 1.81 us at tt and 1.55 us at ff. This is the design now; the boost ends at about 0.8 us at ss and the overshoot has five of its time constants to decay before FAST ends.
+
+The window between 0.3 and 0.4 of R is narrow, and the turn-on's mismatch row at ss, 40 draws, is what shows how much of it is left.
+
+The chain's power-up with EN tied high at ss and ff
+---------------------------------------------------
+
+With EN tied high through a 1 us supply ramp, the IF stages' currents were within 2% of their final values 3.2 us after the ramp began at tt, but 63.5 us at ss and 44.6 us at ff, and DET - REF within 2 mV after 3.7, 51.2 and 36.0 us (make powerup, extracted core). Waveforms of a copy of the ss run, stopped at 12 us and run with signoff's start-up file, showed why. During the ramp nbias is pulled to about 0.45 V while pbias follows VDD and ncas stays near VSS, so the cascode is off and the beta multiplier sits in a state of nearly no current. nbias is still high enough for the start-up's sink to pull the start node low, so the injector never fires and the timer is released as though the bias ran; FAST ends at about 3 us, and the bias starts only near 5 us, when nbias has leaked down and the start node rises again. The IF stages then settle through their 10 us filters. The locked start-up row still holds (4.68 us at ss in the last CI run).
+
+Three changes were simulated on copies with the schematic core at ss, one 10 us power-up each: holding the timer's capacitor while ncas is low (an inverter on ncas and a third pull-down on tc); a device in series with the start-up's sink, gated by ncas, so that the start node is released only once the mirror conducts; and both. The series device started the bias at 1.73 us instead of 2.37 us, and the three kept the turn-on from EN within 2.2 us at ss. In each, however, kw_if2's replica node was still 40 to 100 mV below its final value when FAST ended (0.79 V against 0.83 V at best), so none of them brings the power-up near the turn-on from EN, and none was taken into the design. Until it is, a host that ties EN high waits about 70 us after the supply ramp before it relies on a decode at ss; a host that drives EN low and then high once the supply is up gets the turn-on of the turn-on rows.
+
+Supply rejection with a mark after the power-down devices
+---------------------------------------------------------
+
+The CI run of this design printed det_supply_rejection with a 3 mV mark at 0.100, 0.110 and 0.107 mV/mV at tt, ss and ff (extracted core), against the row's 0.1 and against 0.063, 0.083 and 0.088 mV/mV before the power-down and turn-on devices were added; with no carrier it stays near 0.046 mV/mV. The bench had not been run while those devices were designed, which is how the change went unseen until CI. With the schematic core the figure at ss with a mark is 0.087 mV/mV, and with the extracted core of the design before this issue's last changes to kw_bias (the cascode's feeds, pbias's rails and the boost's tap) it was already 0.108 mV/mV (signoff sim det_supply at ss, mark, each), so the drawn cells' power-down devices and their wiring carry it, not those last changes. The cause has not been found yet. The devices that touch the filtered nodes with EN high are the transmission gates that bypass the IF stages' and the detector's gate filters, whose off junctions sit on the filtered nodes and in the supply's well, and the fast copies' switches; their share is the first thing to measure. The row is open on signoff/pending.
