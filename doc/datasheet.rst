@@ -194,9 +194,9 @@ The project's own rows are held the same way.
      - Run, netlist
    * - DET - REF per mV of supply ripple, 100 kHz to 10 MHz
      - 0.1 mV/mV or less
-     - missed, open: 0.110 mV/mV (ss, 3 mV mark), 0.107 (ff), 0.100 (tt)
-     - -0.010 mV/mV
-     - CI det_supply, extracted core
+     - missed at ff, open: 0.107 mV/mV (ff, 3 mV mark), 0.097 (ss), 0.089 (tt)
+     - -0.007 mV/mV
+     - signoff sim det_supply, extracted core
    * - DET - REF settling after the LO starts, no carrier
      - 1 us or less
      - 0 us (DET - REF stays within 1.2 mV)

@@ -225,4 +225,12 @@ Three changes were simulated on copies with the schematic core at ss, one 10 us 
 Supply rejection with a mark after the power-down devices
 ---------------------------------------------------------
 
-The CI run of this design printed det_supply_rejection with a 3 mV mark at 0.100, 0.110 and 0.107 mV/mV at tt, ss and ff (extracted core), against the row's 0.1 and against 0.063, 0.083 and 0.088 mV/mV before the power-down and turn-on devices were added; with no carrier it stays near 0.046 mV/mV. The bench had not been run while those devices were designed, which is how the change went unseen until CI. With the schematic core the figure at ss with a mark is 0.087 mV/mV, and with the extracted core of the design before this issue's last changes to kw_bias (the cascode's feeds, pbias's rails and the boost's tap) it was already 0.108 mV/mV (signoff sim det_supply at ss, mark, each), so the drawn cells' power-down devices and their wiring carry it, not those last changes. The cause has not been found yet. The devices that touch the filtered nodes with EN high are the transmission gates that bypass the IF stages' and the detector's gate filters, whose off junctions sit on the filtered nodes and in the supply's well, and the fast copies' switches; their share is the first thing to measure. The row is open on signoff/pending.
+The CI run of this design printed det_supply_rejection with a 3 mV mark at 0.100, 0.110 and 0.107 mV/mV at tt, ss and ff (extracted core), against the row's 0.1 and against 0.063, 0.083 and 0.088 mV/mV before the power-down and turn-on devices were added; with no carrier it stays near 0.046 mV/mV. The bench had not been run while those devices were designed, which is how the change went unseen until CI. With the schematic core the figure at ss with a mark is 0.087 mV/mV, and with the extracted core of the design before this issue's last changes to kw_bias (the cascode's feeds, pbias's rails and the boost's tap) it was already 0.108 mV/mV (signoff sim det_supply at ss, mark, each), so the drawn cells' power-down devices and their wiring carry it, not those last changes. The cause was then measured on copies of the signoff sim deck at ss with a mark, each with the frequencies of the bench:
+
+- With kw_bias extracted and kw_if1 on its schematic the figure was 0.115 mV/mV, peaking at 1 to 3 MHz; with kw_if1 extracted and kw_bias on its schematic it was 0.075 mV/mV. The drawn kw_bias carries it, not the drawn kw_if1.
+- An AC run of kw_bias alone, its outputs into diodes, gave the outputs' current per volt of supply: 0.33 uA/V at 10 kHz in both netlists, rising to 2.6 uA/V from 1 to 10 MHz in the extracted cell against 1.0 uA/V in the schematic. With the extracted wiring capacitors deleted the two matched. Deleting them one at a time placed it on pbias: 25.7 fF from pbias to nbias and 15.1 fF to IB_SLC, the trunks beside it, and 26.4 fF from nbias to VDD. pbias must follow VDD for the mirrors' current to stay put, and capacitance to any node that does not follow it opens the mirrors' gate-source voltage at high frequency. The detector's tail takes IB_DET directly, and a mark's step on DET - REF scales with the tail current: 1% of current on a 215 mV step is the 0.1 mV/mV seen.
+- A 10 pF filter on the detector's tail gate, as in the IF stages, cut the figure above 3 MHz but raised it to 0.150 mV/mV at 300 kHz, because the tail's ripple had been cancelling another path at low frequency, so it was not taken.
+
+The fix is the order of kw_bias's trunks: pbias now stands between VDD and rtop, which sits at VDD with EN high, and nbias between tc and VSS. pbias now carries 48 fF to VDD, 14 fF to VSS and 10 fF to nbias, and the figure with a mark is 0.089 mV/mV at tt and 0.097 mV/mV at ss (signoff sim det_supply, extracted core).
+
+At ff the figure with a mark stays at 0.107 mV/mV, at 100 to 300 kHz, and the schematic core gives 0.114 mV/mV there, so it is not the layout. On copies of the schematic deck at 300 kHz: kw_bias on a clean supply gave 0.110; without the IF stages' fast replicas 0.104 and without the detector's fast bias copy 0.110; each of the four blocks in turn on its schematic from before the power-down work gave 0.107 (kw_bias), 0.111 (kw_if1), 0.107 (kw_if2) and 0.112 (kw_det), and all of them together 0.096 mV/mV. With kw_ifamp alone on a clean supply the figure rose to 0.79 mV/mV, and with kw_det alone on it to 0.81 mV/mV: the two blocks' ripple paths cancel each other by design (the replica network copies kw_if2's load), and what is left at ff under a mark is the chain's own difference between them at low frequency. It was within 4% of the limit before the power-down work, and each new block took it a little further; which part of the difference the mark's large signal on the detector pair makes has not been measured. The row stays open on signoff/pending for ff.

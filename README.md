@@ -30,7 +30,7 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 | Input-referred noise at 20 MHz (stretch) | at most 12 nV/rtHz | 12.08 nV/rtHz, missed | tt | extracted core | CI, noise |
 | Bias settling after a supply ramp of 1 us or 100 us | at most 10 us | 6.41 us at most (ss, 1 us ramp) | tt, ss, ff | extracted core | CI, startup |
 | Beta-multiplier return ratio | at most -2 dB | -4.69 dB at most (ff) | tt, ss, ff | extracted core | CI, bias_loop |
-| DET - REF per mV of supply ripple, 100 kHz to 10 MHz (own) | at most 0.1 mV/mV | missed, open: 0.110 mV/mV with a 3 mV mark (ss), 0.107 (ff), 0.100 (tt); 0.047 mV/mV with no carrier (ss) | tt, ss, ff | extracted core | CI, det_supply |
+| DET - REF per mV of supply ripple, 100 kHz to 10 MHz (own) | at most 0.1 mV/mV | missed at ff, open: 0.107 mV/mV with a 3 mV mark (ff), 0.097 (ss), 0.089 (tt); 0.047 mV/mV with no carrier (ss) | tt, ss, ff | extracted core | signoff sim, det_supply |
 | Settling of DET - REF after the LO starts (own) | at most 1 us | 0 us, DET - REF stays within 1.2 mV | tt, ss, ff | extracted core | CI, lo_start |
 | The same over 40 mismatch draws (own) | at most 1 us in every draw | 0.611 us at most | ss | extracted core | CI, lo_start |
 | Slicer decision at 10 mV after a 300 mV overload (own) | at most 50 ns | 36.9 ns at most (ss) | tt, ss, ff | schematic of kw_det and kw_slicer | CI, detslicer |
