@@ -233,4 +233,4 @@ The CI run of this design printed det_supply_rejection with a 3 mV mark at 0.100
 
 The fix is the order of kw_bias's trunks: pbias now stands between VDD and rtop, which sits at VDD with EN high, and nbias between tc and VSS. pbias now carries 48 fF to VDD, 14 fF to VSS and 10 fF to nbias, and the figure with a mark is 0.089 mV/mV at tt and 0.097 mV/mV at ss (signoff sim det_supply, extracted core).
 
-At ff the figure with a mark stays at 0.107 mV/mV, at 100 to 300 kHz, and the schematic core gives 0.114 mV/mV there, so it is not the layout. On copies of the schematic deck at 300 kHz: kw_bias on a clean supply gave 0.110; without the IF stages' fast replicas 0.104 and without the detector's fast bias copy 0.110; each of the four blocks in turn on its schematic from before the power-down work gave 0.107 (kw_bias), 0.111 (kw_if1), 0.107 (kw_if2) and 0.112 (kw_det), and all of them together 0.096 mV/mV. With kw_ifamp alone on a clean supply the figure rose to 0.79 mV/mV, and with kw_det alone on it to 0.81 mV/mV: the two blocks' ripple paths cancel each other by design (the replica network copies kw_if2's load), and what is left at ff under a mark is the chain's own difference between them at low frequency. It was within 4% of the limit before the power-down work, and each new block took it a little further; which part of the difference the mark's large signal on the detector pair makes has not been measured. The row stays open on signoff/pending for ff.
+At ff the figure with a mark stays at 0.107 mV/mV, at 100 to 300 kHz, and the schematic core gives 0.114 mV/mV there, so it is not the layout. On copies of the schematic deck at 300 kHz: kw_bias on a clean supply gave 0.110; without the IF stages' fast replicas 0.104 and without the detector's fast bias copy 0.110; each of the four blocks in turn on its schematic from before the power-down work gave 0.107 (kw_bias), 0.111 (kw_if1), 0.107 (kw_if2) and 0.112 (kw_det), and all of them together 0.096 mV/mV. With kw_ifamp alone on a clean supply the figure rose to 0.79 mV/mV, and with kw_det alone on it to 0.81 mV/mV: the two blocks' ripple paths cancel each other by design (the replica network copies kw_if2's load), and what is left at ff under a mark is the chain's own difference between them at low frequency. It was within 4% of the limit before the power-down work, and each new block took it a little further; which part of the difference the mark's large signal on the detector pair makes has not been measured. On copies with only the load resistors of kw_if1, kw_if2 or kw_det left on the rippling supply and the rest of the block on a clean one, the figure stayed at 0.113 to 0.115 mV/mV, and with the whole of kw_if1 on a clean supply it fell to 0.095: the ripple enters through the loads, as the output common mode, which is the path of the earlier note on the supply ripple with the extracted core (the common source follows the gates' common mode, and a mark splits the tail's output-conductance current unevenly). The next attempt is a cascode on the detector's tail, which needs about 0.2 V more on the gate bias; it changes the detector's fit, and with it the model's committed parameters, and has not been made. The row stays open on signoff/pending for ff.
