@@ -147,8 +147,8 @@ These are the rows that CI holds the design to. The margin is the distance of th
      - CI noise, extracted core
    * - Bias settling after a 1 us or 100 us supply ramp
      - 10 us or less
-     - 6.41 us (ss, 1 us ramp)
-     - 3.6 us
+     - 6.26 us (ss, 1 us ramp)
+     - 3.7 us
      - CI startup, extracted core
    * - Beta-multiplier return ratio
      - -2 dB or less
@@ -174,12 +174,12 @@ These are the rows that CI holds the design to. The margin is the distance of th
      - 0 ns or more
      - 392.2 ns (slow)
      - 392.2 ns
-     - signoff sim flow, routed
+     - CI flow, routed
    * - Hold slack, slow and fast corners, 5% derate
      - 0 ns or more
      - 0.226 ns (fast)
      - 0.226 ns
-     - signoff sim flow, routed
+     - CI flow, routed
 
 The project's own rows are held the same way.
 
@@ -196,7 +196,7 @@ The project's own rows are held the same way.
      - 0.1 mV/mV or less
      - missed at ff, open: 0.107 mV/mV (ff, 3 mV mark), 0.097 (ss), 0.089 (tt)
      - -0.007 mV/mV
-     - signoff sim det_supply, extracted core
+     - CI det_supply, extracted core
    * - DET - REF settling after the LO starts, no carrier
      - 1 us or less
      - 0 us (DET - REF stays within 1.2 mV)
@@ -204,13 +204,13 @@ The project's own rows are held the same way.
      - CI lo_start, extracted core
    * - The same over 40 draws at ss
      - 1 us or less
-     - 0.611 us (draw 12)
-     - 0.389 us
+     - 0.605 us (draw 7)
+     - 0.395 us
      - CI lo_start, extracted core
    * - Slicer decision at 10 mV after a 300 mV overload
      - 50 ns or less
-     - 36.9 ns (ss)
-     - 13.1 ns
+     - 37.1 ns (ss)
+     - 12.9 ns
      - CI detslicer, schematic
    * - Least carrier that the model decodes, tt
      - 1 mV or less
@@ -318,7 +318,7 @@ EN selects between two states, and a third, listening, is EN switched by the hos
      - Run
    * - Off
      - low
-     - 22 nA at tt, 1.4 nA at ss, 1.42 uA at ff (signoff sim listen, extracted core)
+     - 22 nA at tt, 1.4 nA at ss, 1.42 uA at ff (CI listen, extracted core)
      - CI listen, a millisecond after a window, schematic of kw_if2, kw_det and kw_slicer with the extracted core
    * - On
      - high
@@ -326,21 +326,21 @@ EN selects between two states, and a third, listening, is EN switched by the hos
      - CI rx_burst
    * - Listening, one window of 6.5 us with no carrier every 7.8 ms
      - switched
-     - 0.719 uW at tt, 0.369 uW at ss, 3.46 uW at ff (signoff sim listen, extracted core)
+     - 0.719 uW at tt, 0.370 uW at ss, 3.46 uW at ff (CI listen, extracted core)
      - CI listen
 
-The off current counts the receiver's supply and the host's threshold mirror, whose output is fed from it; with EN low kw_det's switch leaves 0.17 nA at tt and 19.8 nA at ff of the threshold source flowing. The listening power counts one window of EN high (0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits), the decay after it, and the rest of a 7.8 ms period at the off current; it does not count the host's LO, its reference current or the scheduler's logic, which is later work. A window costs 5.30 nJ of supply energy at tt, 2.87 nJ at ss and 7.09 nJ at ff.
+The off current counts the receiver's supply and the host's threshold mirror, whose output is fed from it; with EN low kw_det's switch leaves 0.17 nA at tt and 19.8 nA at ff of the threshold source flowing. The listening power counts one window of EN high (0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits), the decay after it, and the rest of a 7.8 ms period at the off current; it does not count the host's LO, its reference current or the scheduler's logic, which is later work. A window costs 5.30 nJ of supply energy at tt, 2.87 nJ at ss and 7.04 nJ at ff (CI listen).
 
-Turn-on: when EN rises, with the LO and ITH starting at the same instant and no carrier, kw_bias's outputs and every tail and gm-pair current are within 2% of their final values and DET - REF is within 2 mV of its quiet value after 1.98 us at tt, 2.53 us at ss and 1.69 us at ff (signoff sim turn_on, extracted core, the worst of two turn-ons, the second after 5 us with EN low). Over the 40 mismatch draws at ss the row is not met: in the CI run of this design, 19 of the first 23 draws at ss took 2.46 to 2.78 us, and draws 9, 12 and 14 took 3.43, 3.04 and 3.33 us while in draw 1 the detector's current was still outside its band at the end of the 3.5 us record (23 draws read); the row is open on signoff/pending. Inside kw_bias a timer of about 1 Mohm and 2.3 pF, held discharged while EN is low and until the beta multiplier runs, keeps FAST high for about 1.8 us at tt after the bias starts: FAST bypasses every gate filter and the mixer's gate resistors, and drives the IF stages' replica nodes and the detector's gate bias from copies at four to eight times their current. For the first part of FAST the bias outputs of the IF stages and the detector carry about 4.5 times their current, and IB_MIX about ten times into nine more copies of the mixer's bias diode, so that the mixer's 12 pF couplers charge without overshoot. FAST falls before the first listen bit, so the filters are back in place while the receiver listens.
+Turn-on: when EN rises, with the LO and ITH starting at the same instant and no carrier, kw_bias's outputs and every tail and gm-pair current are within 2% of their final values and DET - REF is within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the worst of two turn-ons, the second after 5 us with EN low). Over the 40 mismatch draws at ss the row is not met: in the CI run, 33 draws took 2.47 to 2.96 us, draws 25, 26, 14, 34, 24 and 9 took 3.08 to 3.37 us, five of them held by the mixer's current and draw 25 by the detector's, and in draw 1 the detector's current was still outside its band at the end of the 3.5 us record; the row is open on signoff/pending. Inside kw_bias a timer of about 1 Mohm and 2.3 pF, held discharged while EN is low and until the beta multiplier runs, keeps FAST high for about 1.8 us at tt after the bias starts: FAST bypasses every gate filter and the mixer's gate resistors, and drives the IF stages' replica nodes and the detector's gate bias from copies at four to eight times their current. For the first part of FAST the bias outputs of the IF stages and the detector carry about 4.5 times their current, and IB_MIX about ten times into nine more copies of the mixer's bias diode, so that the mixer's 12 pF couplers charge without overshoot. FAST falls before the first listen bit, so the filters are back in place while the receiver listens.
 
-A wake after turn-on: with the carrier already on when EN, the LO and ITH rise, the carrier on for ten bit periods from EN, then a space and 1011, two kit flip-flops sample DOUT on the rising and falling edges of a bit clock that starts with EN and rises 400 ns into each bit. This bench had not been run on this design when this was written.
+A wake after turn-on: with the carrier already on when EN, the LO and ITH rise, the carrier on for ten bit periods from EN, then a space and 1011, two kit flip-flops sample DOUT on the rising and falling edges of a bit clock that starts with EN and rises 400 ns into each bit. At 3 mV every corner decoded every sample after the turn-on bits with no error, with a least slicer margin of 24.5 mV at tt, 26.4 mV at ss and 21.8 mV at ff; at 1 mV at tt, with 11.8 mV (CI wake, extracted core).
 
 Start-up
 --------
 
-With EN tied high, the bias settles within 6.41 us (ss, 1 us ramp) after the supply ramp, without a reset (CI startup, extracted core). The turn-on timer is held while the start-up node is high, but at ss and ff a fast ramp first leaves the beta multiplier in a state of nearly no current in which the start-up has already released, so the timer runs out before the bias starts and the IF stages then settle through their 10 us filters. After a 1 us ramp with EN tied high, the IF stages' currents are within 2% of their final values after 3.2 us at tt, 63.5 us at ss and 44.6 us at ff, and DET - REF is within 2 mV of its quiet value after 3.7, 51.2 and 36.0 us (make powerup, extracted core, run once outside CI). A host that ties EN high should therefore power the receiver about 70 us before it relies on a decode; a host that takes EN low and then high once the supply is up gets the turn-on above. The causes and the changes tried are in doc/failures.rst.
+With EN tied high, the bias settles within 6.26 us (ss, 1 us ramp) after the supply ramp, without a reset (CI startup, extracted core). The turn-on timer is held while the start-up node is high, but at ss and ff a fast ramp first leaves the beta multiplier in a state of nearly no current in which the start-up has already released, so the timer runs out before the bias starts and the IF stages then settle through their 10 us filters. After a 1 us ramp with EN tied high, the IF stages' currents are within 2% of their final values after 3.2 us at tt, 63.5 us at ss and 44.6 us at ff, and DET - REF is within 2 mV of its quiet value after 3.7, 51.2 and 36.0 us (make powerup, extracted core, run once outside CI). A host that ties EN high should therefore power the receiver about 70 us before it relies on a decode; a host that takes EN low and then high once the supply is up gets the turn-on above. The causes and the changes tried are in doc/failures.rst.
 
-The LO must run before a burst. When it starts, the mixer's output offset steps onto the AC-coupled chain, and DET - REF is back within 2 mV of its final value 0.611 us later at most (40 draws at ss, CI lo_start, extracted core). The benches run the LO for 1 us before the record.
+The LO must run before a burst. When it starts, the mixer's output offset steps onto the AC-coupled chain, and DET - REF is back within 2 mV of its final value 0.605 us later at most (40 draws at ss, CI lo_start, extracted core). The benches run the LO for 1 us before the record.
 
 The correlator's reset is asserted at once and released on the second rising edge of clk after rst_n rises. Its bit record is then clear, and wake is low until a mark has been sampled.
 

@@ -68,7 +68,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - A start-up circuit that never fires leaves the loop at zero current, which is already its final value when the ramp ends, so a settling time taken against the ramped run's own final value reads about 0 and passes.
      - startup takes its reference current from a separate operating-point run in the same deck, checks it against the design current, and prints the whole remaining time with started = 0 when the ramped current never reaches it. The planted fault startup_never_injects shows the row failing.
-     - startup at every corner with both ramps, and the fault run. Run in CI: settle_us is at most 6.41 us (ss, 1 us ramp), 4.68 us before the power-down devices; the fault run showed bias_startup failing with the start-up device's drain moved in the CI run before this one, and this run's fault runs had not been reached when this was written.
+     - startup at every corner with both ramps, and the fault run. Run in CI: settle_us is at most 6.26 us (ss, 1 us ramp), 4.68 us before the power-down devices; the fault run caught startup_never_injects, bias_startup reading 40 us (the record's end) at tt with a 1 us ramp and failing at five of its six runs.
    * - C2
      - medium
      - The port table does not say whether addr[15] or addr[0] is the first bit on air, so a correlator and a transmitter can disagree while a bench written with the RTL passes.
@@ -88,7 +88,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - The slicer's decision time from overload was never measured. At ss, 3 mV, DET - REF reached -269 mV in a mark, and DOUT fell 72 ns after DET crossed REF.
      - The first slicer stage was resized for speed (20 uA tail, short loads). detslicer prints the decision time at 10 mV overdrive after a 300 mV overload of the opposite sign and the overshoot of DET - REF after each mark. The row slicer_decision (at most 50 ns, every corner) is the project's own.
-     - detslicer in CI: decision time 32.1, 36.9 and 25.4 ns at tt, ss and ff, and DET - REF settled back without overshoot, staying 0.2 to 0.4 mV on the mark's side of its quiet level. Over the 40 draws at ss it is within 50 ns in 20 draws and 50 to 127 ns in 14, and in 6 draws the slicer does not trip at 10 mV at all, because the draw's offset and hysteresis together exceed it. This spread is not a row.
+     - detslicer in CI: decision time at most 37.1 ns (ss) and 25.4 ns at ff, and DET - REF settled back without overshoot, staying 0.2 to 0.5 mV on the mark's side of its quiet level. Over the 40 draws at ss it is within 50 ns in 23 draws and 50.6 to 146 ns in 15, and in 2 draws the slicer does not trip on the rising 10 mV step at all, because the draw's offset and hysteresis together exceed it. This spread is not a row.
    * - F4
      - medium
      - rx_burst ran `ac lin 1 {frf} {frf}` inside .control, where braces are not expanded, so the calibration ran with default parameters after a warning.
@@ -98,7 +98,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - startup and bias_loop loaded kw_bias with unit 2/1 lvt diodes instead of the blocks' own input devices, so the mirrors' drain voltages and the start-up differed from the receiver's.
      - Both benches load kw_bias with the real blocks.
-     - startup and bias_loop in CI: settling at most 6.41 us (ss, 1 us ramp) and return ratio at most -4.69 dB (ff).
+     - startup and bias_loop in CI: settling at most 6.26 us (ss, 1 us ramp) and return ratio at most -4.69 dB (ff).
    * - F6
      - low
      - The threshold source in rx_burst was fed from ground, outside the supply that supply_mw measures.
@@ -108,7 +108,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - With the LO started together with the record, 37 of 40 draws decoded at ss, 3 mV, because the mixer's offset steps when the LO starts and the AC-coupled chain took about 0.6 us to lose it. No row stated that precondition.
      - The LO lead of 1 us stays. lo_start measures the time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, as the rows lo_start_settle (every corner) and lo_start_settle_mismatch (ss, 40 draws), each at most 1 us. The README's start-up section states it.
-     - lo_start in CI: 0 us at tt, ss and ff, where DET - REF stays within 1.2 mV of its final value, and at most 0.611 us over the 40 draws at ss (draw 12).
+     - lo_start in CI: 0 us at tt, ss and ff, where DET - REF stays within 1.2 mV of its final value, and at most 0.605 us over the 40 draws at ss (draw 7).
    * - F8
      - low
      - ifamp_op added the 10 Mohm shunt's current to the reference with the wrong sign, so the pair-current ratios were about 3% optimistic.
@@ -133,7 +133,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - slicer_decision measures a 10 mV step after a 300 mV overload, but after a real mark DET - REF decays through two RC sections toward the space margin, so the slicer may decide later than the row shows.
      - detslicer also prints the release time, from the end of each mark's envelope to the first slicer's output falling, and the time left before the space sample. No row.
-     - detslicer (signoff sim, extracted core in the second chain): release 87, 101 and 73 ns at tt, ss and ff, leaving 153, 139 and 167 ns before the space sample. In CI over the 40 draws at ss: the release is at most 115 ns (draw 27), which leaves at least 125 ns before the space sample.
+     - detslicer (signoff sim, extracted core in the second chain): release 87, 101 and 73 ns at tt, ss and ff, leaving 153, 139 and 167 ns before the space sample. In CI over the 40 draws at ss: the release leaves at least 98.6 ns before the space sample (draw 39).
    * - A4
      - medium
      - kw_det's tail current follows the supply through the bias mirror, and in a mark most of it flows in the detector branch, so its ripple reaches DET - REF.
@@ -163,7 +163,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - The correlator bench's reference copied kw_corr's own equations for the record, the mark guard and wake, so a kw_corr whose clear never resets the mark guard passed all 1,325 checks.
      - The reference is worked out from the keyed bits, the clears and the fixed latency of a keyed bit reaching the record, and holds no copy of the correlator's registers. Cases: a mark, clear, then 16'h0000 over 20 quiet bits must not wake; a mark sampled on the clearing edge survives it. The mutant is the planted logic fault kw_corr_clear_keeps_mark.
-     - logic (signoff sim at tt, RTL with the model fitted at ss): 0 failures of 1,468 checks; with kw_corr_clear_keeps_mark applied to a copy, 2 failures, and with kw_corr_bit_order, 52. In the CI run of this design: 0 failures of 1,468 and no unknown output after reset. That run's fault runs had not been reached when this was written.
+     - logic (signoff sim at tt, RTL with the model fitted at ss): 0 failures of 1,468 checks; with kw_corr_clear_keeps_mark applied to a copy, 2 failures, and with kw_corr_bit_order, 52. In the CI run of this design: 0 failures of 1,468 and no unknown output after reset, and its fault runs caught kw_corr_clear_keeps_mark with 2 failures and kw_corr_bit_order with 52.
    * - G2
      - high
      - With an address whose match persists (16'h0000 after a mark and then silence, 16'hFFFF under a long carrier), a one-cycle clear on a matching edge left wake set for ever.
@@ -203,12 +203,12 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - On a fresh clone `make rx`, the README's first command, stopped with "there is no file build/gds/kw_bias.gds". The README put three sections between the block diagram and the table of results.
      - Every make target that simulates a drawn cell builds the layout first. CI clones the repository into an empty folder and runs `make rx` there beside the tests, and fails if it fails. The README opens with what the IP is, its block diagram and its table of results.
-     - CI: `make rx` on a fresh clone ran beside the tests and printed the five samples 0, 1, 0, 1, 1 of 1011 at 1 mV (bit errors 0, margin 12.4 mV). The check that fails CI when it fails had not yet been reached when this was written, because it waits for the tests.
+     - CI: `make rx` on a fresh clone ran beside the tests and printed the five samples 0, 1, 0, 1, 1 of 1011 at 1 mV (bit errors 0, margin 12.4 mV). In the last CI run it printed the same samples, and .ci/run, which fails when `make rx` fails, exited 0.
    * - L1
      - high
      - The host's bit clock has no fixed phase to the transmitter's bits, and in listen mode it starts at any instant. At ss the slicer follows a mark-to-space edge about 170 ns late, so about a third of the phases can lose the address.
      - The correlator will sample on both clock edges into two records and wake on either (the listening-mode logic, later work). The wake bench on transistors already decodes with two kit flip-flops, one on each edge, and counts a bit when either record is right throughout.
-     - wake: not yet run on this design; the CI run had not reached it when this was written. The correlator's two records and the phase sweep of the logic bench are not built yet.
+     - wake in CI, extracted core: at 3 mV no bit error at tt, ss and ff, least slicer margin 21.8 mV (ff); at 1 mV at tt no bit error, margin 11.8 mV. The correlator's two records and the phase sweep of the logic bench are not built yet.
    * - L2
      - high
      - The clk-domain flag that ends a window freezes when the host stops its clock, so either the next window is blocked or the chain stays on 61 to 92 us longer.
@@ -218,17 +218,17 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - Holding the 10 pF gate filters through the off period fails: switch leakage at ff and 70 C moves them 5 mV in 1 ms against 1.5 mV for 2% of current; bypassing them charges 10 pF from about 3 uA at ss in 2.5 us.
      - Bypass only. FAST, from a timer in kw_bias, bypasses every gate filter from EN low until about 1.5 us after the bias runs, and boosts the bias outputs for the first part of it; the IF stages' replica nodes are driven by eight-times copies, kw_det's gate bias by a four-times copy, and the mixer's gates and couplers by nine more copies of its bias diode with nine times its current.
-     - turn_on (signoff sim, extracted core): 1.98, 2.53 and 1.69 us at tt, ss and ff, the worst of two turn-ons. Over the 40 draws at ss the row is not met (signoff/pending).
+     - turn_on in CI, extracted core: 2.00, 2.53 and 1.70 us at tt, ss and ff, the worst of two turn-ons. Over the 40 draws at ss the row is not met: 33 draws within 2.96 us, six at 3.08 to 3.37 us and draw 1 never within the record (signoff/pending).
    * - L4
      - medium
      - Leakage rises 130 to 500 times from tt at 27 C to ff at 70 C, so 0.1 uA at tt would be 13 to 50 uA at ff.
      - Rows: off current 2 uA or less at every corner (binding at ff, 70 C), listen power 1 uW or less at tt and 5 uW or less at ff.
-     - listen (signoff sim, extracted core): off current 22 nA at tt, 1.4 nA at ss, 1.42 uA at ff; listen power 0.719 uW at tt and 3.46 uW at ff.
+     - listen in CI, extracted core: off current 22 nA at tt, 1.4 nA at ss, 1.42 uA at ff; listen power 0.719 uW at tt and 3.46 uW at ff.
    * - L5
      - medium
      - A burst row that starts after four quiet listen bits contradicts the scheduler, which turns the chain off just as the burst arrives, and no case had a carrier present at turn-on.
      - The wake bench runs the carrier from before EN rises through ten bit periods from EN (the six turn-on bits and four listen bits), then a space and 1011, with EN, the LO and ITH rising together, at 3 mV at every corner and 1 mV at tt.
-     - wake: not yet run on this design; the CI run had not reached it when this was written.
+     - wake in CI, extracted core: no bit error at 3 mV at every corner and at 1 mV at tt.
    * - P1
      - high
      - The charge that turn-on must put on the gate filters, the mixer's 12 pF couplers and the detector's couplers is about 30 pC; at ss the bias gives 3.9 uA, so a boost of the first 0.7 us leaves the mixer's gates short and the chain settles after 5 us.
@@ -238,12 +238,12 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - With EN low the output devices' leakage flows into the blocks' diodes and is multiplied by their mirrors, and the IF stages' filtered tail gates keep their tails on for a filter time constant after EN falls (about 1 nJ a stage).
      - kw_bias pulls every output to VSS with EN low, and FAST is high whenever EN is low, so each filtered gate follows its bias to VSS.
-     - turn_on at tt: 37 uA still flowing 4 us after EN fell before FAST was held high with EN low, 0.55 uA after. listen (signoff sim, extracted core): 22 nA at tt, 1.42 uA at ff.
+     - turn_on at tt: 37 uA still flowing 4 us after EN fell before FAST was held high with EN low, 0.55 uA after. listen (CI, extracted core): 22 nA at tt, 1.42 uA at ff.
    * - P3
      - high
      - A series NMOS switch in ITH's path cannot carry 17 uA at ss, 1.4 V, 0 C, where the mirror's diode sits near 0.79 V.
      - The threshold switch is a transmission gate with its PMOS 32/1 lvt, and the diode and its 10 to 1 copy share the gate node behind it, so the switch's drop is outside the ratio; with EN low the mirror's gate is held at VSS.
-     - wake and turn_on at ss print ITH's current; listen prints it with EN low, 0.17 nA at tt and 19.8 nA at ff (signoff sim, extracted core). The wake run at ss has not been made on this design.
+     - wake and turn_on at ss print ITH's current; listen prints it with EN low, 0.17 nA at tt and 19.8 nA at ff (CI, extracted core). The wake run at ss in CI decoded with no error.
    * - P4
      - medium
      - Bypass switches on nodes at 0.65 to 0.9 V: an NMOS alone does not conduct at ss and 1.4 V, nor a PMOS alone.
@@ -253,7 +253,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - A host that ties EN high through a 100 us supply ramp: an RC timer started by EN would run out before the bias starts, and the chain would wait for its 10 us filters.
      - The timer capacitor is held discharged while the start-up node is high, so T_FAST counts from the bias running; with EN low the start-up is armed again, since nbias is held at VSS and the pull-up chain is on. The planted fault bias_rearm_lost gates the injector's switch with the wrong polarity.
-     - startup at both ramps with EN tied high (bias_startup), bias_enable (bias_enable_settle) and the fault run: CI startup settles within 6.41 us at most (ss, 1 us ramp); bias_enable (signoff sim, extracted kw_bias) 0.58, 0.89 and 0.55 us at tt, ss and ff; the fault run in CI had not been reached when this was written. The case itself is not fully met: make powerup (extracted core, run once outside CI) shows that at ss and ff a 1 us ramp first leaves the beta multiplier with nearly no current and the start-up already released, so the timer runs out before the bias starts, and the IF stages settle after 63.5 us at ss and 44.6 us at ff (3.2 us at tt). It stays open, with the changes tried in doc/failures.rst.
+     - startup at both ramps with EN tied high (bias_startup), bias_enable (bias_enable_settle) and the fault run: CI startup settles within 6.26 us at most (ss, 1 us ramp); CI bias_enable (extracted kw_bias) 0.58, 0.88 and 0.55 us at tt, ss and ff; in CI the fault run caught bias_rearm_lost, bias_enable_settle reading 5.0 us at every corner. The case itself is not fully met: make powerup (extracted core, run once outside CI) shows that at ss and ff a 1 us ramp first leaves the beta multiplier with nearly no current and the start-up already released, so the timer runs out before the bias starts, and the IF stages settle after 63.5 us at ss and 44.6 us at ff (3.2 us at tt). It stays open, with the changes tried in doc/failures.rst.
    * - P6
      - medium
      - The wake row's pass rule was undefined for two records, and the preamble was counted from EN while the scheduler listens 4.5 to 6.5 us after it.

@@ -85,7 +85,7 @@ In a mark the slicer input is about +166 mV, the detector's step less the thresh
 Timing
 ------
 
-The detector's outputs have two poles each, at 5.7 and 20.8 MHz at ss (CI model bench, AC test current into the first load, schematic). A mark starts 250 ns before its sample. The slicer decides in 36.9 ns at 10 mV of overdrive after a 300 mV overload at ss (CI detslicer, schematic), and its output falls 101 ns after the end of a mark, 139 ns before the next space sample. Over the 40 draws the decision at 10 mV takes up to 127 ns, and in 6 draws the slicer does not trip at 10 mV because offset and hysteresis exceed it (CI detslicer, schematic). At 3 mV the overdrive in a mark is over 100 mV, and the model's decision time at that overdrive is T0 + Q / v, under 10 ns at ss.
+The detector's outputs have two poles each, at 5.7 and 20.8 MHz at ss (CI model bench, AC test current into the first load, schematic). A mark starts 250 ns before its sample. The slicer decides in 37.1 ns at 10 mV of overdrive after a 300 mV overload at ss (CI detslicer, schematic), and its output falls 101 ns after the end of a mark, 139 ns before the next space sample. Over the 40 draws the decision at 10 mV takes up to 146 ns, and in 2 draws the slicer does not trip on the rising 10 mV step because offset and hysteresis exceed it (CI detslicer, schematic). At 3 mV the overdrive in a mark is over 100 mV, and the model's decision time at that overdrive is T0 + Q / v, under 10 ns at ss.
 
 Noise
 -----
@@ -95,7 +95,7 @@ The input-referred noise is 12.31 nV/rtHz at ss and 12.08 nV/rtHz at tt (make mo
 Turn-on
 -------
 
-The turn-on row allows 3 us from EN rising until every current of the chain is within 2% of its final value and DET - REF within 2 mV of its quiet value, with the LO and ITH starting with EN and no carrier. At ss, extracted core, the second turn-on after 5 us with EN low spends it as below (signoff sim turn_on at ss, extracted core, the same design as the last CI run).
+The turn-on row allows 3 us from EN rising until every current of the chain is within 2% of its final value and DET - REF within 2 mV of its quiet value, with the LO and ITH starting with EN and no carrier. At ss, extracted core, the second turn-on after 5 us with EN low spends it as below (CI turn_on at ss, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -105,28 +105,28 @@ The turn-on row allows 3 us from EN rising until every current of the chain is w
      - us from EN
      - Run, netlist
    * - kw_bias's outputs within 2% (IB_SLC, which takes no boost)
-     - 0.51
-     - signoff sim turn_on at ss, extracted core
+     - 0.50
+     - CI turn_on at ss, extracted core
    * - The boost of the IF stages' and the detector's bias ends
      - about 0.8
      - kw_bias's timer at 0.35 of R; bias_enable prints the mixer's boost only
    * - IB_IF1, IB_IF2 and IB_DET within 2%, after the boost
      - 0.94
-     - signoff sim turn_on at ss, extracted core
+     - CI turn_on at ss, extracted core
    * - IB_MIX within 2%, after the mixer's longer boost
      - 1.73
-     - signoff sim turn_on at ss, extracted core
+     - CI turn_on at ss, extracted core
    * - FAST falls, filters back in place
      - 2.19
-     - signoff sim bias_enable at ss, extracted kw_bias
+     - CI bias_enable at ss, extracted kw_bias
    * - The mixer's, IF stages' and detector's supply currents within 2%
      - 2.31 (kw_slicer's, the last; kw_if1's 2.28)
-     - signoff sim turn_on at ss, extracted core
+     - CI turn_on at ss, extracted core
    * - DET - REF within 2 mV of its quiet value
      - 2.53
-     - signoff sim turn_on at ss, extracted core
+     - CI turn_on at ss, extracted core
    * - Left of the 3 us row
      - 0.47
      - 
 
-What is left when FAST falls is held by the 1 Mohm and 10 pF gate filters for about 10 us, so every current must already be within its band when FAST falls: 1.6 mV left on an IF stage's tail gate is 3% of its current. The overshoot of that gate after the boost decays with about 0.27 us, and the boost's end was placed so that five of those time constants pass before FAST falls at ss (doc/failures.rst). The same holds for each block's fast copy against its own bias, which mismatch moves: in the CI run of this design, 19 of the first 23 draws at ss took 2.46 to 2.78 us, and draws 9, 12 and 14 took 3.43, 3.04 and 3.33 us while in draw 1 the detector's current was still outside its band at the end of the 3.5 us record, which is why the mismatch row is open on signoff/pending.
+What is left when FAST falls is held by the 1 Mohm and 10 pF gate filters for about 10 us, so every current must already be within its band when FAST falls: 1.6 mV left on an IF stage's tail gate is 3% of its current. The overshoot of that gate after the boost decays with about 0.27 us, and the boost's end was placed so that five of those time constants pass before FAST falls at ss (doc/failures.rst). The same holds for each block's fast copy against its own bias, which mismatch moves: in the CI run, 33 of the 40 draws at ss took 2.47 to 2.96 us, six took 3.08 to 3.37 us, five of them held by the mixer's current, and in draw 1 the detector's current was still outside its band at the end of the 3.5 us record, which is why the mismatch row is open on signoff/pending.

@@ -75,7 +75,7 @@ The isolated p-well's junction to deep n-well is a 0.24 pF capacitor from the co
 Slicer decision time
 --------------------
 
-After a 300 mV overload, the first slicer took 140 ns at ss to decide at 10 mV of overdrive, against 50 ns (detslicer, schematic). The overloaded side of the first stage sits at VDD, and the small difference current left 5 mV past the trip point had to charge the large capacitance of nodes A and B. The tail is now 20 uA, and the diode loads, cross-coupled pair and second-stage copies are short (L 0.75 um, W 6 and 7.5 um), which gives 32 ns at tt, 37 ns at ss and 25 ns at ff. The input pair keeps its 40 um^2 at W 20 um, L 2 um. The cost is in mismatch. Over the 40 draws at ss (CI, detslicer) the decision time is within 50 ns in 20 draws and 50 to 127 ns in 14, and in 6 draws the slicer does not trip at 10 mV at all because the draw's offset and hysteresis exceed it, against 107 to 200 ns in every draw for the old slicer. The offset sigma rose from 0.83 to 1.6 mV and the hysteresis sigma from 0.9 to 1.9 mV (16 draws). A clamp between A and B gained only 3 ns and was dropped.
+After a 300 mV overload, the first slicer took 140 ns at ss to decide at 10 mV of overdrive, against 50 ns (detslicer, schematic). The overloaded side of the first stage sits at VDD, and the small difference current left 5 mV past the trip point had to charge the large capacitance of nodes A and B. The tail is now 20 uA, and the diode loads, cross-coupled pair and second-stage copies are short (L 0.75 um, W 6 and 7.5 um), which gives 32 ns at tt, 37 ns at ss and 25 ns at ff. The input pair keeps its 40 um^2 at W 20 um, L 2 um. The cost is in mismatch. Over the 40 draws at ss (CI, detslicer) the decision time is within 50 ns in 23 draws and 50.6 to 146 ns in 15, and in 2 draws the slicer does not trip on the rising 10 mV step at all because the draw's offset and hysteresis exceed it, against 107 to 200 ns in every draw for the old slicer. The offset sigma rose from 0.83 to 1.6 mV and the hysteresis sigma from 0.9 to 1.9 mV (16 draws). A clamp between A and B gained only 3 ns and was dropped.
 
 Core row held to the schematic
 ------------------------------
@@ -158,6 +158,8 @@ CI over its 30 minutes
 
 The first whole CI run with the model bench, the correlator's bench and its flow took 30 min 37 s. The receiver's rows took 1,706 s on 8 cores and its faults 103 s, most of them the model bench run once for the kw_if2 fault with its six decks in series. The model bench now runs its decks side by side, the core's configuration runs beside the receiver's, and lo_start uses a 50 ps step cap. At 50 ps lo_start gave the same settling time as at 25 ps (0.6109 us in the slowest draw at ss, and 0 at tt and ss), with its final values within 0.02 mV, in about 60% of the time (ngspice on copies of the CI decks).
 
+With the power-down and turn-on work the CI run took 2 h 5 min, against the aim of 30 minutes (the README's Run time). rx_burst's 44 runs took 20,954 s of ngspice time against 7,098 s before: the fast copies, the power-down switches and the extracted timer made each run about three times as long, and the turn-on and wake benches added 13,296 and 4,167 s. Every row and every draw stays in CI. Nothing has yet been done to shorten the runs; the step caps and the length of rx_burst's record are the first places to look, and each needs its figure checked against the present one before it is taken.
+
 
 A floating FAST net stopped the operating point
 -----------------------------------------------
@@ -231,6 +233,6 @@ The CI run of this design printed det_supply_rejection with a 3 mV mark at 0.100
 - An AC run of kw_bias alone, its outputs into diodes, gave the outputs' current per volt of supply: 0.33 uA/V at 10 kHz in both netlists, rising to 2.6 uA/V from 1 to 10 MHz in the extracted cell against 1.0 uA/V in the schematic. With the extracted wiring capacitors deleted the two matched. Deleting them one at a time placed it on pbias: 25.7 fF from pbias to nbias and 15.1 fF to IB_SLC, the trunks beside it, and 26.4 fF from nbias to VDD. pbias must follow VDD for the mirrors' current to stay put, and capacitance to any node that does not follow it opens the mirrors' gate-source voltage at high frequency. The detector's tail takes IB_DET directly, and a mark's step on DET - REF scales with the tail current: 1% of current on a 215 mV step is the 0.1 mV/mV seen.
 - A 10 pF filter on the detector's tail gate, as in the IF stages, cut the figure above 3 MHz but raised it to 0.150 mV/mV at 300 kHz, because the tail's ripple had been cancelling another path at low frequency, so it was not taken.
 
-The fix is the order of kw_bias's trunks: pbias now stands between VDD and rtop, which sits at VDD with EN high, and nbias between tc and VSS. pbias now carries 48 fF to VDD, 14 fF to VSS and 10 fF to nbias, and the figure with a mark is 0.089 mV/mV at tt and 0.097 mV/mV at ss (signoff sim det_supply, extracted core).
+The fix is the order of kw_bias's trunks: pbias now stands between VDD and rtop, which sits at VDD with EN high, and nbias between tc and VSS. pbias now carries 48 fF to VDD, 14 fF to VSS and 10 fF to nbias, and the figure with a mark is 0.089 mV/mV at tt and 0.097 mV/mV at ss (signoff sim det_supply, extracted core, and the same in the CI run that followed).
 
-At ff the figure with a mark stays at 0.107 mV/mV, at 100 to 300 kHz, and the schematic core gives 0.114 mV/mV there, so it is not the layout. On copies of the schematic deck at 300 kHz: kw_bias on a clean supply gave 0.110; without the IF stages' fast replicas 0.104 and without the detector's fast bias copy 0.110; each of the four blocks in turn on its schematic from before the power-down work gave 0.107 (kw_bias), 0.111 (kw_if1), 0.107 (kw_if2) and 0.112 (kw_det), and all of them together 0.096 mV/mV. With kw_ifamp alone on a clean supply the figure rose to 0.79 mV/mV, and with kw_det alone on it to 0.81 mV/mV: the two blocks' ripple paths cancel each other by design (the replica network copies kw_if2's load), and what is left at ff under a mark is the chain's own difference between them at low frequency. It was within 4% of the limit before the power-down work, and each new block took it a little further; which part of the difference the mark's large signal on the detector pair makes has not been measured. On copies with only the load resistors of kw_if1, kw_if2 or kw_det left on the rippling supply and the rest of the block on a clean one, the figure stayed at 0.113 to 0.115 mV/mV, and with the whole of kw_if1 on a clean supply it fell to 0.095: the ripple enters through the loads, as the output common mode, which is the path of the earlier note on the supply ripple with the extracted core (the common source follows the gates' common mode, and a mark splits the tail's output-conductance current unevenly). The next attempt is a cascode on the detector's tail, which needs about 0.2 V more on the gate bias; it changes the detector's fit, and with it the model's committed parameters, and has not been made. The row stays open on signoff/pending for ff.
+At ff the figure with a mark stays at 0.107 mV/mV, at 100 to 300 kHz, and the schematic core gives 0.114 mV/mV there, so it is not the layout. On copies of the schematic deck at 300 kHz: kw_bias on a clean supply gave 0.110; without the IF stages' fast replicas 0.104 and without the detector's fast bias copy 0.110; each of the four blocks in turn on its schematic from before the power-down work gave 0.107 (kw_bias), 0.111 (kw_if1), 0.107 (kw_if2) and 0.112 (kw_det), and all of them together 0.096 mV/mV. With kw_ifamp alone on a clean supply the figure rose to 0.79 mV/mV, and with kw_det alone on it to 0.81 mV/mV: the two blocks' ripple paths cancel each other by design (the replica network copies kw_if2's load), and what is left at ff under a mark is the chain's own difference between them at low frequency. It was within 4% of the limit before the power-down work, and each new block took it a little further; which part of the difference the mark's large signal on the detector pair makes has not been measured. On copies with only the load resistors of kw_if1, kw_if2 or kw_det left on the rippling supply and the rest of the block on a clean one, the figure stayed at 0.113 to 0.115 mV/mV, and with the whole of kw_if1 on a clean supply it fell to 0.095: the ripple enters through the loads, as the output common mode, which is the path of the earlier note on the supply ripple with the extracted core (the common source follows the gates' common mode, and a mark splits the tail's output-conductance current unevenly). A cascode on the detector's tail was then simulated on a copy of the schematic deck at ff and 300 kHz alone: a 32/1 cascode whose gate sits a diode and 87.5 um of poly above VSS on a 2.5 uA copy of the gate bias's mirror, and the gate bias's source resistor raised from 87.5 to 160 um, so that the common source stays clear of the cascode. The figure fell from 0.114 to 0.099 mV/mV, with the quiet DET - REF unchanged at 23.2 mV. That is short of a margin, the other frequencies and corners, the burst, the turn-on and the detector's fit were not run, and it was not taken into the design. The row stays open on signoff/pending for ff.

@@ -28,30 +28,30 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 | Gain change, LO high level from VDD to 0.7 VDD | under 1 dB | 0.75 dB at most (ss) | tt, ss, ff | extracted core | CI, mixer |
 | Supply power, LO source excluded | at most 1.0 mW | 0.686 mW | tt, 1 mV | extracted core | CI, rx_burst |
 | Input-referred noise at 20 MHz (stretch) | at most 12 nV/rtHz | 12.08 nV/rtHz, missed | tt | extracted core | CI, noise |
-| Bias settling after a supply ramp of 1 us or 100 us | at most 10 us | 6.41 us at most (ss, 1 us ramp) | tt, ss, ff | extracted core | CI, startup |
+| Bias settling after a supply ramp of 1 us or 100 us | at most 10 us | 6.26 us at most (ss, 1 us ramp) | tt, ss, ff | extracted core | CI, startup |
 | Beta-multiplier return ratio | at most -2 dB | -4.69 dB at most (ff) | tt, ss, ff | extracted core | CI, bias_loop |
-| DET - REF per mV of supply ripple, 100 kHz to 10 MHz (own) | at most 0.1 mV/mV | missed at ff, open: 0.107 mV/mV with a 3 mV mark (ff), 0.097 (ss), 0.089 (tt); 0.047 mV/mV with no carrier (ss) | tt, ss, ff | extracted core | signoff sim, det_supply |
+| DET - REF per mV of supply ripple, 100 kHz to 10 MHz (own) | at most 0.1 mV/mV | missed at ff, open: 0.107 mV/mV with a 3 mV mark (ff), 0.097 (ss), 0.089 (tt); 0.047 mV/mV with no carrier (ss) | tt, ss, ff | extracted core | CI, det_supply |
 | Settling of DET - REF after the LO starts (own) | at most 1 us | 0 us, DET - REF stays within 1.2 mV | tt, ss, ff | extracted core | CI, lo_start |
-| The same over 40 mismatch draws (own) | at most 1 us in every draw | 0.611 us at most | ss | extracted core | CI, lo_start |
-| Slicer decision at 10 mV after a 300 mV overload (own) | at most 50 ns | 36.9 ns at most (ss) | tt, ss, ff | schematic of kw_det and kw_slicer | CI, detslicer |
+| The same over 40 mismatch draws (own) | at most 1 us in every draw | 0.605 us at most | ss | extracted core | CI, lo_start |
+| Slicer decision at 10 mV after a 300 mV overload (own) | at most 50 ns | 37.1 ns at most (ss) | tt, ss, ff | schematic of kw_det and kw_slicer | CI, detslicer |
 | Model against transistors, gain from mixer input to kw_if2 output at 20 MHz | within 1.5 dB | 0.019 dB (tt), 0.019 dB (ss), 0.023 dB (ff) | tt, ss, ff | model, and extracted core | CI, model (ss: make model-params) |
 | Correlator bench around the model, failed checks | 0 | 0 of 1,468 | model fitted on the extracted core at ss | RTL | CI, logic |
 | Unknown outputs after reset in Icarus | 0 | 0 of 200 cycles | | RTL | CI, logic |
 | Routing violations of the correlator | 0 | 0 | sky130hd | routed | CI, flow |
-| Setup and hold slack, ss_100C_1v40 and ff_n40C_1v95, 5% derate | 0 ns or more | 392.2 ns setup (slow), 0.226 ns hold (fast) | sky130hd | routed | signoff sim, flow |
+| Setup and hold slack, ss_100C_1v40 and ff_n40C_1v95, 5% derate | 0 ns or more | 392.2 ns setup (slow), 0.226 ns hold (fast) | sky130hd | routed | CI, flow |
 | Least carrier that the model decodes (own) | at most 1 mV | 0.941 mV | tt | model | CI, model |
 | Model against transistors, detector's fit error over eight amplitudes (own) | at most 10% | 3.81% (tt), 4.11% (ss), 3.22% (ff) | tt, ss, ff | model and schematic of kw_det | CI, model (ss: make model-params) |
 | Model against transistors, slicer's decision-time fit error (own) | at most 20% | 4.17% (tt), 3.72% (ss), 3.70% (ff) | tt, ss, ff | model and schematic of kw_slicer | CI, model (ss: make model-params) |
-| Model against transistors, least margin of the 3 mV burst (own) | within 3 mV | 1.04 mV (model 28.48 mV, transistors 27.44 mV) | ss | model and extracted core | make model-params |
-| Committed parameters of the correlator's bench against the fit (own) | at most 1 tolerance | about 0: model/parameters_ss.txt is this fit | ss | model | make model-params |
-| Turn-on from EN: currents within 2%, DET - REF within 2 mV, worst of two turn-ons (own) | at most 3 us | 2.53 us at most (ss); 1.98 us (tt), 1.69 us (ff) | tt, ss, ff | extracted core | signoff sim, turn_on |
-| The same over 40 mismatch draws, one turn-on (own) | at most 3 us in every draw | missed, open: 2.46 to 2.78 us in 19 of the first 23 draws; 3.43, 3.04 and 3.33 us in draws 9, 12 and 14, and never within the 3.5 us record in draw 1 | ss | extracted core | CI, turn_on, 23 draws read |
-| Bias output back within 2% after EN low for 5 us (own) | at most 1 us | 0.89 us at most (ss); 0.58 us (tt), 0.55 us (ff) | tt, ss, ff | extracted core | signoff sim, bias_enable |
-| Supply current with EN low, a millisecond after a window (own) | at most 2 uA | 1.42 uA at most (ff); 22 nA (tt), 1.4 nA (ss) | tt, ss, ff | extracted core | signoff sim, listen |
-| Threshold source's current with EN low (own) | at most 100 nA | 19.8 nA at most (ff); 0.17 nA (tt) | tt, ss, ff | extracted core | signoff sim, listen |
-| Listening power, a 6.5 us window every 7.8 ms (own) | at most 1 uW at tt, 5 uW at ff | 0.719 uW (tt), 3.46 uW (ff) | tt, ff | extracted core | signoff sim, listen |
-| Wake after turn-on under a carrier preamble, 3 mV, bit errors (own) | 0 | not yet run on this design | tt, ss, ff | extracted core | CI, wake, not reached |
-| The same at 1 mV (own) | 0 | not yet run on this design | tt | extracted core | CI, wake, not reached |
+| Model against transistors, least margin of the 3 mV burst (own) | within 3 mV | 1.04 mV (model 28.48 mV, transistors 27.44 mV) | ss | model and extracted core | CI, model |
+| Committed parameters of the correlator's bench against the fit (own) | at most 1 tolerance | 0.002 tolerances: model/parameters_ss.txt is this fit | ss | model | CI, model |
+| Turn-on from EN: currents within 2%, DET - REF within 2 mV, worst of two turn-ons (own) | at most 3 us | 2.53 us at most (ss); 2.00 us (tt), 1.70 us (ff) | tt, ss, ff | extracted core | CI, turn_on |
+| The same over 40 mismatch draws, one turn-on (own) | at most 3 us in every draw | missed, open: 2.47 to 2.96 us in 33 of 40 draws; 3.08 to 3.37 us in draws 25, 26, 14, 34, 24 and 9, and never within the 3.5 us record in draw 1 | ss | extracted core | CI, turn_on |
+| Bias output back within 2% after EN low for 5 us (own) | at most 1 us | 0.88 us at most (ss); 0.58 us (tt), 0.55 us (ff) | tt, ss, ff | extracted core | CI, bias_enable |
+| Supply current with EN low, a millisecond after a window (own) | at most 2 uA | 1.42 uA at most (ff); 22 nA (tt), 1.4 nA (ss) | tt, ss, ff | extracted core | CI, listen |
+| Threshold source's current with EN low (own) | at most 100 nA | 19.8 nA at most (ff); 0.17 nA (tt) | tt, ss, ff | extracted core | CI, listen |
+| Listening power, a 6.5 us window every 7.8 ms (own) | at most 1 uW at tt, 5 uW at ff | 0.719 uW (tt), 3.46 uW (ff) | tt, ff | extracted core | CI, listen |
+| Wake after turn-on under a carrier preamble, 3 mV, bit errors (own) | 0 | 0 at every corner, least slicer margin 21.8 mV (ff) | tt, ss, ff | extracted core | CI, wake |
+| The same at 1 mV (own) | 0 | 0, least slicer margin 11.8 mV | tt | extracted core | CI, wake |
 
 The supply power is 0.400 mW at ss and 0.922 mW at ff with the 3 mV burst (CI, rx_burst). The noise row is a stretch row and gates nothing. It read 10.98 nV/rtHz on the schematic in the CI run before the core was drawn. The bench refers the output noise through the conversion gain, and the extracted mixer's gain is 0.8 dB below its schematic's at tt.
 
@@ -63,11 +63,11 @@ The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI r
 |---|---|---|---|
 | Burst 1011 at 3 mV decoded | 21.2 mV at the slicer input | 7 | 21.6 mV (draw 8) |
 | Detector and slicer resolved | 20.8 mV at the slicer input | 7 | 20.9 mV (draw 8) |
-| Settling after the LO starts | 0.389 us under the limit (0.611 us) | 12 | 0.392 us (draw 23) |
+| Settling after the LO starts | 0.395 us under the limit (0.605 us) | 7 | 0.399 us (draw 37) |
 
-At the corner crossings that the specification's ranges allow, rx_burst at 3 mV decoded 1011 with a least margin of 20.3 mV at ss, 0 C, 1.4 V with low passives and 28.8 mV at ff, 70 C, 1.4 V with high passives (make crossings, extracted core). The operating points at the corners and crossings are in doc/operating_points.rst, the review cases in doc/design_review.rst, and the design failures in doc/failures.rst. signoff/pending, the list of what is not met or not built, holds one row: the turn-on over the 40 mismatch draws at ss (below). The noise row is a stretch row and is missed, as stated above.
+At the corner crossings that the specification's ranges allow, rx_burst at 3 mV decoded 1011 with a least margin of 20.3 mV at ss, 0 C, 1.4 V with low passives and 28.8 mV at ff, 70 C, 1.4 V with high passives (make crossings, extracted core). The operating points at the corners and crossings are in doc/operating_points.rst, the review cases in doc/design_review.rst, and the design failures in doc/failures.rst. signoff/pending, the list of what is not met or not built, holds two rows: the turn-on over the 40 mismatch draws at ss (below), and the detector's supply rejection with a mark at ff, where the chain's own low-frequency path gives 0.107 mV/mV on the schematic core as well as the extracted one (doc/failures.rst). The noise row is a stretch row and is missed, as stated above.
 
-The slicer's decision time meets its row at the nominal draw only. Over the 40 draws at ss (CI, detslicer, schematic of kw_det and kw_slicer) the decision time at 10 mV overdrive is within 50 ns in 20 draws and 50 to 127 ns in 14. In the other 6 draws the slicer does not trip at 10 mV at all, because that draw's offset and hysteresis together exceed 10 mV, and it trips only at the next 300 mV step. Every draw still resolves the keyed tone, and after a mark the first slicer's output falls at least 125 ns before the space sample (draw 27).
+The slicer's decision time meets its row at the nominal draw only. Over the 40 draws at ss (CI, detslicer, schematic of kw_det and kw_slicer) the decision time at 10 mV overdrive is within 50 ns in 23 draws and 50.6 to 146 ns in 15. In the other 2 draws the slicer does not trip on the rising 10 mV step at all, because that draw's offset and hysteresis together exceed 10 mV, and it trips only at the next 300 mV step. Every draw still resolves the keyed tone, and after a mark the first slicer's output falls at least 98.6 ns before the space sample (draw 39).
 
 ## Design
 
@@ -114,15 +114,15 @@ The correlator's testbench (benches/logic/correlator_tb.sv) drives kw_corr from 
 
 ## Power-down, turn-on and start-up
 
-EN is a VDD-level input, active high. With EN low every bias branch is off and kw_bias pulls its outputs to VSS, the beta multiplier's start-up is armed again for the next rise, kw_det's transmission gate opens the threshold current's path so that the host's source carries none, and DOUT is held low. The off current a millisecond after a listen window is 22 nA at tt, 1.4 nA at ss and 1.42 uA at ff and 70 C, and 19.8 nA of it at most flows from the threshold source (signoff sim listen, extracted core). The host's threshold current in the benches where EN moves comes from a pfet_01v8_lvt mirror on the receiver's supply, whose compliance ends at the supply, so an open switch means no current.
+EN is a VDD-level input, active high. With EN low every bias branch is off and kw_bias pulls its outputs to VSS, the beta multiplier's start-up is armed again for the next rise, kw_det's transmission gate opens the threshold current's path so that the host's source carries none, and DOUT is held low. The off current a millisecond after a listen window is 22 nA at tt, 1.4 nA at ss and 1.42 uA at ff and 70 C, and 19.8 nA of it at most flows from the threshold source (CI listen, extracted core). The host's threshold current in the benches where EN moves comes from a pfet_01v8_lvt mirror on the receiver's supply, whose compliance ends at the supply, so an open switch means no current.
 
-When EN rises, kw_bias's timer (about 1 Mohm and 2.3 pF) starts as soon as the beta multiplier runs, and FAST bypasses the IF stages' and the detector's gate filters and the mixer's gate resistors for about 1.8 us at tt, while copies at four to eight times the current drive the replica nodes and a boost charges the couplers. With the LO and ITH starting with EN and no carrier, every current is within 2% of its final value and DET - REF within 2 mV of its quiet value after 1.98 us at tt, 2.53 us at ss and 1.69 us at ff (signoff sim turn_on, extracted core, the second turn-on after 5 us with EN low included). Over the 40 mismatch draws at ss this is not yet met: in some draws a block's current is still outside its band at 3 us, and the row is open on signoff/pending. The timer is held while the start-up node is high, so after EN rises it counts from the bias running; with EN tied high through a supply ramp that does not hold at ss and ff (below).
+When EN rises, kw_bias's timer (about 1 Mohm and 2.3 pF) starts as soon as the beta multiplier runs, and FAST bypasses the IF stages' and the detector's gate filters and the mixer's gate resistors for about 1.8 us at tt, while copies at four to eight times the current drive the replica nodes and a boost charges the couplers. With the LO and ITH starting with EN and no carrier, every current is within 2% of its final value and DET - REF within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the second turn-on after 5 us with EN low included). Over the 40 mismatch draws at ss this is not yet met: 33 draws take 2.47 to 2.96 us, six take 3.08 to 3.37 us, five of them held by the mixer's current and one (draw 25) by the detector's, and in draw 1 the detector's current is still outside its band at the end of the 3.5 us record (CI turn_on); the row is open on signoff/pending. The timer is held while the start-up node is high, so after EN rises it counts from the bias running; with EN tied high through a supply ramp that does not hold at ss and ff (below).
 
-Listening, the receiver is on for a 6.5 us window every 7.8 ms: 0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits. One window with no carrier costs 5.30 nJ at tt, and the average supply power is 0.719 uW at tt, 0.369 uW at ss and 3.46 uW at ff (signoff sim listen, extracted core). It counts the receiver's supply and the host's threshold mirror, fed from it, and not the host's LO, reference or logic. The scheduler and the correlator's second record are later work. The wake bench, which turns the receiver on under a carrier preamble and then checks that a space and 1011 at 3 mV are decoded by kit flip-flops on either edge of a bit clock that starts with EN, had not been run on this design when this was written (the CI run had not reached it).
+Listening, the receiver is on for a 6.5 us window every 7.8 ms: 0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits. One window with no carrier costs 5.30 nJ at tt, and the average supply power is 0.719 uW at tt, 0.370 uW at ss and 3.46 uW at ff (CI listen, extracted core). It counts the receiver's supply and the host's threshold mirror, fed from it, and not the host's LO, reference or logic. The scheduler and the correlator's second record are later work. The wake bench turns the receiver on under a carrier preamble and then checks that a space and 1011 are decoded by kit flip-flops on either edge of a bit clock that starts with EN: at 3 mV every corner decoded every sample with no error, with a least slicer margin of 21.8 mV at ff, and at 1 mV at tt with 11.8 mV (CI wake, extracted core).
 
-The bias starts by itself within 6.41 us (ss, 1 us ramp) of the end of a supply ramp with EN tied high (CI startup, extracted core). With EN tied high, though, a fast ramp at ss and ff first leaves the beta multiplier in a state of nearly no current in which the start-up has already released the timer, so FAST runs out before the bias starts: after a 1 us ramp the IF stages' currents settle after 3.2 us at tt but 63.5 us at ss and 44.6 us at ff (make powerup, extracted core, run once outside CI). A host that ties EN high waits about 70 us after the ramp before it relies on a decode at ss; one that takes EN low and then high once the supply is up gets the turn-on above. This is open; the changes tried are in doc/failures.rst.
+The bias starts by itself within 6.26 us (ss, 1 us ramp) of the end of a supply ramp with EN tied high (CI startup, extracted core). With EN tied high, though, a fast ramp at ss and ff first leaves the beta multiplier in a state of nearly no current in which the start-up has already released the timer, so FAST runs out before the bias starts: after a 1 us ramp the IF stages' currents settle after 3.2 us at tt but 63.5 us at ss and 44.6 us at ff (make powerup, extracted core, run once outside CI). A host that ties EN high waits about 70 us after the ramp before it relies on a decode at ss; one that takes EN low and then high once the supply is up gets the turn-on above. This is open; the changes tried are in doc/failures.rst.
 
-The LO must run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain. The time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, is 0 at tt, ss and ff at the nominal draw, where DET - REF stays within 1.2 mV of its final value, and at most 0.611 us over the 40 draws at ss (draw 12) (CI, lo_start, extracted core). The rx_burst bench runs the LO for 1 us before its record starts.
+The LO must run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain. The time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, is 0 at tt, ss and ff at the nominal draw, where DET - REF stays within 1.2 mV of its final value, and at most 0.605 us over the 40 draws at ss (draw 7) (CI, lo_start, extracted core). The rx_burst bench runs the LO for 1 us before its record starts.
 
 ## Use
 
@@ -139,4 +139,4 @@ Each bench in benches/ is a plain ngspice deck that signoff runs at every corner
 
 ## Run time
 
-The CI run of `.ci/run` for this design, on a clean clone with an empty HOME and 8 cores, had not ended when these documents were written, about 100 minutes after it started, against an aim of 30 minutes. By then signoff/core.toml had ended SIGNOFF PASS, `make rx` on its own fresh clone had decoded 1011 at 1 mV, and the receiver's rows had run rx_burst, detslicer's draws, mixer, noise, startup, bias_loop, det_supply, part of lo_start's draws, model at tt and ff, logic, flow and bias_enable (0.58, 0.89 and 0.55 us, as signoff sim gave), and turn_on at tt and ss (1.98 and 2.53 us, as signoff sim gave) and 23 of its 40 draws; listen and wake had not started. det_supply_rejection had failed with a mark at ss and ff, so that run cannot end SIGNOFF PASS; the row is on signoff/pending, with the turn-on's mismatch row, and the verdict with that list has not been run. Figures in this README marked CI come from the benches of that run that had finished; the turn-on, listen and bias_enable figures come from signoff sim on the same design, as each row says, the wake rows have not been run on it, and the lo_start draws and detslicer's decision time are those of the last complete CI run, on the design before the power-down devices. The longest bench is now rx_burst, whose 44 runs took 20,515 s of ngspice time (the longest single run 714 s, ff at 3 mV), against 7,098 s in that last complete run: the power-down and turn-on devices, the fast copies and the extracted timer made each run about 2.6 times as long. The turn-on bench's two turn-ons take about 800 s a corner and each of its 40 draws about 200 s, and one wake run at ss about 700 s (signoff sim). Every row and every draw stays in CI. The last complete CI run, on the design before this work, took 25 min 39 s and ended SIGNOFF PASS for both configurations.
+The CI run of `.ci/run` for this design, on a clean clone with an empty HOME and 8 cores, took 2 h 5 min (10:54:31 to 12:59:13), against an aim of 30 minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS, `make rx` on its own fresh clone decoded 1011 at 1 mV, and signoff/receiver.toml ended SIGNOFF OPEN: 31 of its 33 rows passed, its five planted faults were each caught, and the two rows that failed are those on signoff/pending, the turn-on over the mismatch draws and the detector's supply rejection with a mark at ff. The receiver's rows took 7,291 s. The benches share the 8 cores, so their spans overlap. The longest bench is rx_burst, whose 44 runs took 20,954 s of ngspice time (the longest single run 616 s, draw 13 at ss) and spanned the run's first 46 minutes; then turn_on, 13,296 s over its 43 runs (1,147 s at ff for its two turn-ons, about 200 s a draw), lo_start, 7,493 s over 43 runs, and wake, 4,167 s over four runs (1,151 s at ff), whose ff and ss runs took the run's last 20 minutes. In the last complete CI run on the design before the power-down devices, which took 25 min 39 s, rx_burst took 7,098 s of ngspice time: the power-down and turn-on devices, the fast copies and the extracted timer made each run about three times as long, and turn_on and wake are new. Every row and every draw stays in CI; none was moved to a make target. The figures of the README, the datasheet and doc/design_review.rst marked CI come from this run, on the design of the commit it cloned; what was committed after it changes documents and the reasons on signoff/pending only.
