@@ -236,3 +236,15 @@ The CI run of this design printed det_supply_rejection with a 3 mV mark at 0.100
 The fix is the order of kw_bias's trunks: pbias now stands between VDD and rtop, which sits at VDD with EN high, and nbias between tc and VSS. pbias now carries 48 fF to VDD, 14 fF to VSS and 10 fF to nbias, and the figure with a mark is 0.089 mV/mV at tt and 0.097 mV/mV at ss (signoff sim det_supply, extracted core, and the same in the CI run that followed).
 
 At ff the figure with a mark stays at 0.107 mV/mV, at 100 to 300 kHz, and the schematic core gives 0.114 mV/mV there, so it is not the layout. On copies of the schematic deck at 300 kHz: kw_bias on a clean supply gave 0.110; without the IF stages' fast replicas 0.104 and without the detector's fast bias copy 0.110; each of the four blocks in turn on its schematic from before the power-down work gave 0.107 (kw_bias), 0.111 (kw_if1), 0.107 (kw_if2) and 0.112 (kw_det), and all of them together 0.096 mV/mV. With kw_ifamp alone on a clean supply the figure rose to 0.79 mV/mV, and with kw_det alone on it to 0.81 mV/mV: the two blocks' ripple paths cancel each other by design (the replica network copies kw_if2's load), and what is left at ff under a mark is the chain's own difference between them at low frequency. It was within 4% of the limit before the power-down work, and each new block took it a little further; which part of the difference the mark's large signal on the detector pair makes has not been measured. On copies with only the load resistors of kw_if1, kw_if2 or kw_det left on the rippling supply and the rest of the block on a clean one, the figure stayed at 0.113 to 0.115 mV/mV, and with the whole of kw_if1 on a clean supply it fell to 0.095: the ripple enters through the loads, as the output common mode, which is the path of the earlier note on the supply ripple with the extracted core (the common source follows the gates' common mode, and a mark splits the tail's output-conductance current unevenly). A cascode on the detector's tail was then simulated on a copy of the schematic deck at ff and 300 kHz alone: a 32/1 cascode whose gate sits a diode and 87.5 um of poly above VSS on a 2.5 uA copy of the gate bias's mirror, and the gate bias's source resistor raised from 87.5 to 160 um, so that the common source stays clear of the cascode. The figure fell from 0.114 to 0.099 mV/mV, with the quiet DET - REF unchanged at 23.2 mV. That is short of a margin, the other frequencies and corners, the burst, the turn-on and the detector's fit were not run, and it was not taken into the design. The row stays open on signoff/pending for ff.
+
+The turn-on over the mismatch draws at ss
+-----------------------------------------
+
+In the CI run, 33 of the 40 draws at ss turned on within 2.96 us, five (draws 9, 14, 24, 26 and 34) took 3.19 to 3.37 us on the mixer's supply current, draw 25 took 3.08 us on the detector's, and in draw 1 the detector's current was still outside its band when the 3.5 us record ended (CI turn_on, extracted core). Copies of the CI decks of draws 9, 2 and 1, run with signoff's start-up file and the nodes dumped, showed two causes:
+
+- Mixer (draw 9 against draw 2). While the mixer's boost runs, IB_MIX sits where the nine boost diodes and the mixer's own diode carry the boost current, and the gates follow it through the FAST switches. In draw 9 that level was 0.500 V against a final 0.509 V, because the boost current's ratio to the mixer's own current and the diodes' match move with the draw; in draw 2 it was within 0.5 mV. The boost ended near 1.9 us, about 0.3 us before FAST, and the last 9 mV then decayed on the gates' 24 pF with about 0.5 us, so the gm current reached its band only at 3.37 us.
+- Detector (draw 1). The current drawn at the end of the record was 38.29 uA against an operating point of 37.47 uA, still falling: the gate bias node GB was about 25 mV above its final level when FAST ended and decayed with about a microsecond, and at ss the tail sits near the edge of saturation (common source 0.17 to 0.2 V), so its current follows GB. While FAST is high GB is set by the four fast copies of the gate-bias branch, whose PMOS mirror devices are 2/1, and the 0.22 V across the source resistor scales with their current, so a few per cent of mismatch between the copies and the branch leaves tens of mV on GB.
+
+Attempt 1, simulated on a copy (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the mixer's boost ends at 0.25 of the timer's resistor from tc instead of 0.15 (segments 13, 2 and 5 of 50 um; core SIGNOFF PASS on the copy), half a microsecond earlier. The nominal turn-on at ss stayed at 2.53 us, and 36 of the 40 draws turned on within 3 us: the mixer's draws 14 and 26 came down to 2.84 and 2.81 us and 34 to 2.999 us, while draws 24 and 9 still took 3.02 and 3.05 us, and draws 25 and 1 (the detector) did not change.
+
+Attempt 2, simulated on the same copy with attempt 1 (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the gate-bias mirror of kw_det and its four fast copies are 4/4 instead of 2/1, eight times the gate area, so that the copies' current follows the branch's within about a third of the former spread. Draw 1 turned on in 2.50 us and draw 25 in 2.52 us, and 38 of the 40 draws within 3 us; the two left are the mixer's draws 9 and 24 at 3.05 and 3.02 us. The nominal turn-on at ss stayed at 2.53 us. Neither attempt was taken into the design: each changes kw_bias's drawn timer or kw_det, and with them the turn-on, listen, wake and burst rows and the model's fit of the detector, and the CI run that would judge them takes about two hours, which this design's last run had already used. The copy's two changes are the next step on the row, with a third aimed at the mixer's draws (the boost current's ratio, or a shorter decay on IB_MIX after the boost).

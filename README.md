@@ -116,7 +116,7 @@ The correlator's testbench (benches/logic/correlator_tb.sv) drives kw_corr from 
 
 EN is a VDD-level input, active high. With EN low every bias branch is off and kw_bias pulls its outputs to VSS, the beta multiplier's start-up is armed again for the next rise, kw_det's transmission gate opens the threshold current's path so that the host's source carries none, and DOUT is held low. The off current a millisecond after a listen window is 22 nA at tt, 1.4 nA at ss and 1.42 uA at ff and 70 C, and 19.8 nA of it at most flows from the threshold source (CI listen, extracted core). The host's threshold current in the benches where EN moves comes from a pfet_01v8_lvt mirror on the receiver's supply, whose compliance ends at the supply, so an open switch means no current.
 
-When EN rises, kw_bias's timer (about 1 Mohm and 2.3 pF) starts as soon as the beta multiplier runs, and FAST bypasses the IF stages' and the detector's gate filters and the mixer's gate resistors for about 1.8 us at tt, while copies at four to eight times the current drive the replica nodes and a boost charges the couplers. With the LO and ITH starting with EN and no carrier, every current is within 2% of its final value and DET - REF within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the second turn-on after 5 us with EN low included). Over the 40 mismatch draws at ss this is not yet met: 33 draws take 2.47 to 2.96 us, six take 3.08 to 3.37 us, five of them held by the mixer's current and one (draw 25) by the detector's, and in draw 1 the detector's current is still outside its band at the end of the 3.5 us record (CI turn_on); the row is open on signoff/pending. The timer is held while the start-up node is high, so after EN rises it counts from the bias running; with EN tied high through a supply ramp that does not hold at ss and ff (below).
+When EN rises, kw_bias's timer (about 1 Mohm and 2.3 pF) starts as soon as the beta multiplier runs, and FAST bypasses the IF stages' and the detector's gate filters and the mixer's gate resistors for about 1.8 us at tt, while copies at four to eight times the current drive the replica nodes and a boost charges the couplers. With the LO and ITH starting with EN and no carrier, every current is within 2% of its final value and DET - REF within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the second turn-on after 5 us with EN low included). Over the 40 mismatch draws at ss this is not yet met: 33 draws take 2.47 to 2.96 us, six take 3.08 to 3.37 us, five of them held by the mixer's current and one (draw 25) by the detector's, and in draw 1 the detector's current is still outside its band at the end of the 3.5 us record (CI turn_on); the row is open on signoff/pending. Two changes simulated on a copy, an earlier end of the mixer's boost and a larger gate-bias mirror in kw_det, brought it to 38 of 40 draws, the other two at 3.05 and 3.02 us, and were not taken into this design (doc/failures.rst). The timer is held while the start-up node is high, so after EN rises it counts from the bias running; with EN tied high through a supply ramp that does not hold at ss and ff (below).
 
 Listening, the receiver is on for a 6.5 us window every 7.8 ms: 0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits. One window with no carrier costs 5.30 nJ at tt, and the average supply power is 0.719 uW at tt, 0.370 uW at ss and 3.46 uW at ff (CI listen, extracted core). It counts the receiver's supply and the host's threshold mirror, fed from it, and not the host's LO, reference or logic. The scheduler and the correlator's second record are later work. The wake bench turns the receiver on under a carrier preamble and then checks that a space and 1011 are decoded by kit flip-flops on either edge of a bit clock that starts with EN: at 3 mV every corner decoded every sample with no error, with a least slicer margin of 21.8 mV at ff, and at 1 mV at tt with 11.8 mV (CI wake, extracted core).
 
