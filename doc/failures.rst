@@ -247,4 +247,4 @@ In the CI run, 33 of the 40 draws at ss turned on within 2.96 us, five (draws 9,
 
 Attempt 1, simulated on a copy (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the mixer's boost ends at 0.25 of the timer's resistor from tc instead of 0.15 (segments 13, 2 and 5 of 50 um; core SIGNOFF PASS on the copy), half a microsecond earlier. The nominal turn-on at ss stayed at 2.53 us, and 36 of the 40 draws turned on within 3 us: the mixer's draws 14 and 26 came down to 2.84 and 2.81 us and 34 to 2.999 us, while draws 24 and 9 still took 3.02 and 3.05 us, and draws 25 and 1 (the detector) did not change.
 
-Attempt 2, simulated on the same copy with attempt 1 (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the gate-bias mirror of kw_det and its four fast copies are 4/4 instead of 2/1, eight times the gate area, so that the copies' current follows the branch's within about a third of the former spread. Draw 1 turned on in 2.50 us and draw 25 in 2.52 us, and 38 of the 40 draws within 3 us; the two left are the mixer's draws 9 and 24 at 3.05 and 3.02 us. The nominal turn-on at ss stayed at 2.53 us. Neither attempt was taken into the design: each changes kw_bias's drawn timer or kw_det, and with them the turn-on, listen, wake and burst rows and the model's fit of the detector, and the CI run that would judge them takes about two hours, which this design's last run had already used. The copy's two changes are the next step on the row, with a third aimed at the mixer's draws (the boost current's ratio, or a shorter decay on IB_MIX after the boost).
+Attempt 2, simulated on the same copy with attempt 1 (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the gate-bias mirror of kw_det and its four fast copies are 4/4 instead of 2/1, eight times the gate area, so that the copies' current follows the branch's within about a third of the former spread. Draw 1 turned on in 2.50 us and draw 25 in 2.52 us, and 38 of the 40 draws within 3 us; the two left are the mixer's draws 9 and 24 at 3.05 and 3.02 us. The nominal turn-on at ss stayed at 2.53 us. Neither attempt was taken into the design: each changes kw_bias's drawn timer or kw_det, and with them the turn-on, listen, wake and burst rows and the model's fit of the detector, and the CI run that would judge them, about two hours, has not been made. The copy's two changes are the next step on the row, with a third aimed at the mixer's draws (the boost current's ratio, or a shorter decay on IB_MIX after the boost).
