@@ -83,12 +83,12 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - kw_if2's output common mode follows VDD through its loads and reaches the detector gates through the 2 pF couplers, while the replica gates followed only through their 300 kohm links. In rx_burst at tt, 1 mV, 20 mV of ripple between 0.5 and 5 MHz moved DET - REF by 15 to 40 mV.
      - The detector and replica pairs share one tail in an isolated p-well tied to the common source. The replica gate node MID is coupled from two copies of kw_if2's load, so it carries the ripple that the detector gates carry. Both IF stages have a cascoded tail with filtered gates, because the mark's step moved with the IF gain, which moved with the supply. The detector gates are biased through 150k, so ripple below 0.9 MHz reaches the common source reduced, and the gate trunks of the drawn kw_if1 are balanced. The row det_supply_rejection (at most 0.1 mV/mV, every corner, no carrier and a 3 mV mark) is the project's own.
-     - det_supply, signoff sim on the extracted core after kw_bias's pbias trunk was moved beside VDD: 0.089, 0.097 and 0.107 mV/mV with a 3 mV mark and 0.044, 0.047 and 0.046 mV/mV with no carrier at tt, ss and ff, so the row is missed with a mark at ff and open on signoff/pending; before the move the CI run gave 0.100, 0.110 and 0.107 with a mark, and before the power-down and turn-on devices 0.063, 0.083 and 0.088. The measurements and attempts are in doc/failures.rst, under the detector reference, the supply ripple with the extracted core, and the supply rejection with a mark after the power-down devices.
+     - det_supply, signoff sim and then CI on the extracted core after kw_bias's pbias trunk was moved beside VDD: 0.089, 0.097 and 0.107 mV/mV with a 3 mV mark and 0.044, 0.047 and 0.046 mV/mV with no carrier at tt, ss and ff, so the row is missed with a mark at ff and open on signoff/pending; before the move the CI run gave 0.100, 0.110 and 0.107 with a mark, and before the power-down and turn-on devices 0.063, 0.083 and 0.088. The measurements and attempts are in doc/failures.rst, under the detector reference, the supply ripple with the extracted core, and the supply rejection with a mark after the power-down devices.
    * - F3
      - medium
      - The slicer's decision time from overload was never measured. At ss, 3 mV, DET - REF reached -269 mV in a mark, and DOUT fell 72 ns after DET crossed REF.
      - The first slicer stage was resized for speed (20 uA tail, short loads). detslicer prints the decision time at 10 mV overdrive after a 300 mV overload of the opposite sign and the overshoot of DET - REF after each mark. The row slicer_decision (at most 50 ns, every corner) is the project's own.
-     - detslicer in CI: decision time at most 37.1 ns (ss) and 25.4 ns at ff, and DET - REF settled back without overshoot, staying 0.2 to 0.5 mV on the mark's side of its quiet level. Over the 40 draws at ss it is within 50 ns in 23 draws and 50.6 to 146 ns in 15, and in 2 draws the slicer does not trip on the rising 10 mV step at all, because the draw's offset and hysteresis together exceed it. This spread is not a row.
+     - detslicer in CI: decision time at most 37.1 ns (ss) and 25.4 ns at ff, and DET - REF settled back without overshoot, staying 0.2 to 0.4 mV on the mark's side of its quiet level. Over the 40 draws at ss it is within 50 ns in 23 draws and 50.6 to 146 ns in 15, and in 2 draws the slicer does not trip on the rising 10 mV step at all, because the draw's offset and hysteresis together exceed it. This spread is not a row.
    * - F4
      - medium
      - rx_burst ran `ac lin 1 {frf} {frf}` inside .control, where braces are not expanded, so the calibration ran with default parameters after a warning.

@@ -230,7 +230,7 @@ Supply rejection with a mark after the power-down devices
 The CI run of this design printed det_supply_rejection with a 3 mV mark at 0.100, 0.110 and 0.107 mV/mV at tt, ss and ff (extracted core), against the row's 0.1 and against 0.063, 0.083 and 0.088 mV/mV before the power-down and turn-on devices were added; with no carrier it stays near 0.046 mV/mV. The bench had not been run while those devices were designed, which is how the change went unseen until CI. With the schematic core the figure at ss with a mark is 0.087 mV/mV, and with the extracted core of the design before this issue's last changes to kw_bias (the cascode's feeds, pbias's rails and the boost's tap) it was already 0.108 mV/mV (signoff sim det_supply at ss, mark, each), so the drawn cells' power-down devices and their wiring carry it, not those last changes. The cause was then measured on copies of the signoff sim deck at ss with a mark, each with the frequencies of the bench:
 
 - With kw_bias extracted and kw_if1 on its schematic the figure was 0.115 mV/mV, peaking at 1 to 3 MHz; with kw_if1 extracted and kw_bias on its schematic it was 0.075 mV/mV. The drawn kw_bias carries it, not the drawn kw_if1.
-- An AC run of kw_bias alone, its outputs into diodes, gave the outputs' current per volt of supply: 0.33 uA/V at 10 kHz in both netlists, rising to 2.6 uA/V from 1 to 10 MHz in the extracted cell against 1.0 uA/V in the schematic. With the extracted wiring capacitors deleted the two matched. Deleting them one at a time placed it on pbias: 25.7 fF from pbias to nbias and 15.1 fF to IB_SLC, the trunks beside it, and 26.4 fF from nbias to VDD. pbias must follow VDD for the mirrors' current to stay put, and capacitance to any node that does not follow it opens the mirrors' gate-source voltage at high frequency. The detector's tail takes IB_DET directly, and a mark's step on DET - REF scales with the tail current: 1% of current on a 215 mV step is the 0.1 mV/mV seen.
+- An AC run of kw_bias alone, its outputs into diodes, gave the outputs' current per volt of supply: 0.33 uA/V at 10 kHz in both netlists, rising in the extracted cell to 2.0 uA/V at 1.1 MHz and 2.6 to 2.7 uA/V from 3 to 12 MHz, against 0.8 and 1.0 to 1.1 uA/V in the schematic. With the extracted wiring capacitors deleted the two matched. Deleting them one at a time placed it on pbias: 25.7 fF from pbias to nbias and 15.1 fF to IB_SLC, the trunks beside it, and 26.4 fF from nbias to VDD. pbias must follow VDD for the mirrors' current to stay put, and capacitance to any node that does not follow it opens the mirrors' gate-source voltage at high frequency. The detector's tail takes IB_DET directly, and a mark's step on DET - REF scales with the tail current: 1% of current on a 215 mV step is the 0.1 mV/mV seen.
 - A 10 pF filter on the detector's tail gate, as in the IF stages, cut the figure above 3 MHz but raised it to 0.150 mV/mV at 300 kHz, because the tail's ripple had been cancelling another path at low frequency, so it was not taken.
 
 The fix is the order of kw_bias's trunks: pbias now stands between VDD and rtop, which sits at VDD with EN high, and nbias between tc and VSS. pbias now carries 48 fF to VDD, 14 fF to VSS and 10 fF to nbias, and the figure with a mark is 0.089 mV/mV at tt and 0.097 mV/mV at ss (signoff sim det_supply, extracted core, and the same in the CI run that followed).
@@ -242,9 +242,9 @@ The turn-on over the mismatch draws at ss
 
 In the CI run, 33 of the 40 draws at ss turned on within 2.96 us, five (draws 9, 14, 24, 26 and 34) took 3.19 to 3.37 us on the mixer's supply current, draw 25 took 3.08 us on the detector's, and in draw 1 the detector's current was still outside its band when the 3.5 us record ended (CI turn_on, extracted core). Copies of the CI decks of draws 9, 2 and 1, run with signoff's start-up file and the nodes dumped, showed two causes:
 
-- Mixer (draw 9 against draw 2). While the mixer's boost runs, IB_MIX sits where the nine boost diodes and the mixer's own diode carry the boost current, and the gates follow it through the FAST switches. In draw 9 that level was 0.500 V against a final 0.509 V, because the boost current's ratio to the mixer's own current and the diodes' match move with the draw; in draw 2 it was within 0.5 mV. The boost ended near 1.9 us, about 0.3 us before FAST, and the last 9 mV then decayed on the gates' 24 pF with about 0.5 us, so the gm current reached its band only at 3.37 us.
+- Mixer (draw 9 against draw 2). While the mixer's boost runs, IB_MIX sits where the nine boost diodes and the mixer's own diode carry the boost current, and the gates follow it through the FAST switches. In draw 9 that level was 0.500 V against a final 0.509 V; in draw 2 it was within 0.5 mV. The draw moves it through the boost current's ratio to the mixer's own current or through the diodes' match; which of the two carries it was not measured. The boost ended near 1.9 us, about 0.3 us before FAST, and the last 9 mV then decayed on the gates' 24 pF with about 0.5 us, so the gm current reached its band only at 3.37 us.
 - Detector (draw 1). The current drawn at the end of the record was 38.29 uA against an operating point of 37.47 uA, still falling: the gate bias node GB was about 25 mV above its final level when FAST ended and decayed with about a microsecond, and at ss the tail sits near the edge of saturation (common source 0.17 to 0.2 V), so its current follows GB. While FAST is high GB is set by the four fast copies of the gate-bias branch, whose PMOS mirror devices are 2/1, and the 0.22 V across the source resistor scales with their current, so a few per cent of mismatch between the copies and the branch leaves tens of mV on GB.
 
-Attempt 1, simulated on a copy (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the mixer's boost ends at 0.25 of the timer's resistor from tc instead of 0.15 (segments 13, 2 and 5 of 50 um; core SIGNOFF PASS on the copy), half a microsecond earlier. The nominal turn-on at ss stayed at 2.53 us, and 36 of the 40 draws turned on within 3 us: the mixer's draws 14 and 26 came down to 2.84 and 2.81 us and 34 to 2.999 us, while draws 24 and 9 still took 3.02 and 3.05 us, and draws 25 and 1 (the detector) did not change.
+Attempt 1, simulated on a copy (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the mixer's boost ends at 0.25 of the timer's resistor from tc instead of 0.15 (segments 13, 2 and 5 of 50 um; core SIGNOFF PASS on the copy), which ends it earlier; the new end was not timed on the copy. The nominal turn-on at ss stayed at 2.53 us, and 36 of the 40 draws turned on within 3 us: the mixer's draws 14 and 26 came down to 2.84 and 2.81 us and 34 to 2.999 us, while draws 24 and 9 still took 3.02 and 3.05 us, and draws 25 and 1 (the detector) did not change.
 
-Attempt 2, simulated on the same copy with attempt 1 (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the gate-bias mirror of kw_det and its four fast copies are 4/4 instead of 2/1, eight times the gate area, so that the copies' current follows the branch's within about a third of the former spread. Draw 1 turned on in 2.50 us and draw 25 in 2.52 us, and 38 of the 40 draws within 3 us; the two left are the mixer's draws 9 and 24 at 3.05 and 3.02 us. The nominal turn-on at ss stayed at 2.53 us. Neither attempt was taken into the design: each changes kw_bias's drawn timer or kw_det, and with them the turn-on, listen, wake and burst rows and the model's fit of the detector, and the CI run that would judge them, about two hours, has not been made. The copy's two changes are the next step on the row, with a third aimed at the mixer's draws (the boost current's ratio, or a shorter decay on IB_MIX after the boost).
+Attempt 2, simulated on the same copy with attempt 1 (signoff sim turn_on at ss with the 40 draws, extracted core, not taken): the gate-bias mirror of kw_det and its four fast copies are 4/4 instead of 2/1, eight times the gate area, which by the area law divides the copies' mismatch against the branch by about 2.8; GB itself was not dumped on the copy. Draw 1 turned on in 2.50 us and draw 25 in 2.52 us, and 38 of the 40 draws within 3 us; the two left are the mixer's draws 9 and 24 at 3.05 and 3.02 us. The nominal turn-on at ss stayed at 2.53 us. Neither attempt was taken into the design: each changes kw_bias's drawn timer or kw_det, and with them the turn-on, listen, wake and burst rows and the model's fit of the detector, and the CI run that would judge them, about two hours, has not been made. The copy's two changes are the next step on the row, with a third aimed at the mixer's draws (the boost current's ratio, or a shorter decay on IB_MIX after the boost).

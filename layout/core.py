@@ -841,8 +841,8 @@ BIAS_OUTPUTS = ["IB_MIX", "IB_IF1", "IB_IF2", "IB_DET", "IB_SLC"]
 # join in the column on links. tcb, tapb and tapmb, which the minimum inverters drive, stand next to it.
 # pbias stands between VDD and rtop, which sits at VDD once EN is high, and nbias between tc and VSS. Beside
 # IB_SLC and nbias, pbias carried 26 fF to nbias and 15 fF to IB_SLC, and the outputs followed a supply
-# ripple of 1 to 5 MHz by 2.6 uA/V at ss against 1 uA/V in the schematic; the detector's tail carries it onto
-# DET - REF as a change of the mark's step.
+# ripple of 3 to 12 MHz by 2.6 to 2.7 uA/V at ss against 1.0 to 1.1 uA/V in the schematic; the detector's
+# tail carries it onto DET - REF as a change of the mark's step.
 BIAS_TRUNKS = ["tcb", "tapb", "tapmb", "rtop", "pbias", "VDD", *BIAS_OUTPUTS, "start", "ncas", "ndrn", "nsrc", "bsrc", "pboost",
                "mbsrc", "pmboost", "mixd", "pu1", "EN", "ENB", "FAST", "fastb", "boostb", "boost", "mboostb", "mboost",
                "tap", "tapm", "tc", "nbias", "VSS"]
