@@ -173,17 +173,17 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - The correlator bench read the committed model/parameters_ss.txt, which no row compared with the fit, from a make target that ignored the model run's exit status.
      - The model bench at ss prints the worst difference between the committed parameters and its own fit over each parameter's tolerance (2% for gains, poles, coefficients and times; 0.2 mV for offset and hysteresis), under the row model_parameters (1 or less). `make model-params` fails when the bench's run fails. The datasheet says which parameters the logic bench used.
-     - make model-params ran the model bench at ss on the extracted core and wrote the file from its fit, so the committed parameters are that fit; a CI run of this design, stopped before it ended, printed 1.2e-7 tolerances (IF1_F_LP) at ss.
+     - make model-params ran the model bench at ss on the extracted core and wrote the file from its fit, so the committed parameters are that fit; the CI run recorded in the README, after kw_bias's trunks were reordered, printed 0.002 tolerances at ss against the limit of 1.
    * - G4
      - medium
      - The detector and slicer models were never compared with the transistors, and kw_det_m had no unit test, so a factor of 2 in kw_det_m passed every test.
      - Rows model_detector_fit (10% or less) and model_slicer_fit (20% or less) at every corner; unit tests of kw_det_m and kw_slicer_m against their equations.
-     - model: detector fit error 3.81% (tt), 4.11% (ss), 3.22% (ff); slicer fit error 4.17%, 3.72% and 3.70% (CI model at tt and ff, make model-params at ss, extracted core). The unit tests caught six mutants, each run once on a copy (section below).
+     - model: detector fit error 3.81% (tt), 4.11% (ss), 3.22% (ff); slicer fit error 4.17%, 3.72% and 3.70% (CI model at every corner, extracted core). The unit tests caught six mutants, each run once on a copy (section below).
    * - G5
      - medium
      - model_gain compares the model's chain gain with IF gains fitted from the same chain at 20 MHz, so it could not fail for a wrong stage model.
      - Row model_margin: within one bench at ss, the model's least margin of the 1011 burst at 3 mV against the transistors' (rx_burst through signoff's netlist), within 3 mV.
-     - model at ss (make model-params, extracted core): 1.04 mV, the model's 28.48 mV against the transistors' 27.44 mV.
+     - model at ss (make model-params, then CI, extracted core): 1.04 mV, the model's 28.48 mV against the transistors' 27.44 mV.
    * - G6
      - medium
      - A CW signal of about a third of the carrier's amplitude from the image (360 MHz) to 433 MHz turns the spaces of a 3 mV burst into marks at tt: nothing selects the channel.
