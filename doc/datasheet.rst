@@ -102,8 +102,8 @@ These are the rows that CI holds the design to. The margin is the distance of th
      - Run, netlist
    * - Burst 1011 at 1 mV, tt, bit errors
      - 0
-     - 0, least slicer margin 12.4 mV
-     - 12.4 mV
+     - 0 at the nominal draw, least slicer margin 12.4 mV at one carrier phase; fails in some mismatch draws, which no row runs (Sensitivity)
+     - 12.4 mV at one carrier phase
      - CI rx_burst, extracted core
    * - Burst 1011 at 3 mV, every corner, bit errors
      - 0
@@ -241,7 +241,11 @@ The project's own rows are held the same way.
 Sensitivity
 -----------
 
-The transistors decode the 1011 burst at 1 mV at tt with a least slicer margin of 12.4 mV, and at 3 mV with 25.0, 27.4 and 22.3 mV at tt, ss and ff (CI rx_burst, extracted core). The margin at 3 mV is set by the space samples, where the slicer input is the threshold step less the residue of the last mark. It no longer grows with the carrier, because the detector's step is then far past the threshold.
+The transistors decode the 1011 burst at 1 mV at tt, at the nominal draw, with a least slicer margin of 12.4 mV, and at 3 mV with 25.0, 27.4 and 22.3 mV at tt, ss and ff (CI rx_burst, extracted core). The margin at 3 mV is set by the space samples, where the slicer input is the threshold step less the residue of the last mark. It no longer grows with the carrier, because the detector's step is then far past the threshold.
+
+At 1 mV and tt the burst fails in some mismatch draws. In those draws the detector's step at 1 mV is small against the draw's slicer offset and hysteresis, the slicer does not trip during a mark, and every mark reads as a space. No row runs 1 mV with mismatch, so no run of the project's own gives a figure for it.
+
+Every slicer margin in this datasheet, of the transistors and of the model, is REF - DET at the clock edges, read at one phase of the carrier. During a mark the square-law detector leaves a ripple at twice the IF, 40 MHz, on REF - DET. Every clock edge falls at the same phase of that ripple, and the phase moves with the carrier's, so the margins move with the carrier's phase. At 1 mV the ripple is a large part of the margin, and the margins at 1 mV (12.4 mV in rx_burst, 11.8 mV in wake, and the model's below) are not the least margin over the carrier's phase.
 
 The model, fitted at each corner, gives the least carrier amplitude at which the noiseless burst decodes with margin (sensitivity_mv). With the input-referred noise of the noise bench added as a seeded source, it counts the wrong samples of 40 bursts (200 samples).
 
@@ -333,7 +337,7 @@ The off current counts the receiver's supply and the host's threshold mirror, wh
 
 Turn-on: when EN rises, with the LO and ITH starting at the same instant and no carrier, kw_bias's outputs and every tail and gm-pair current are within 2% of their final values and DET - REF is within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the worst of two turn-ons, the second after 5 us with EN low). Over the 40 mismatch draws at ss the row is not met: in the CI run, 33 draws took 2.47 to 2.96 us, draws 25, 26, 14, 34, 24 and 9 took 3.08 to 3.37 us, five of them held by the mixer's current and draw 25 by the detector's, and in draw 1 the detector's current was still outside its band at the end of the 3.5 us record; the row is open on signoff/pending. Inside kw_bias a timer of about 1 Mohm and 2.3 pF, held discharged while EN is low and until the beta multiplier runs, keeps FAST high for about 1.8 us at tt after the bias starts: FAST bypasses every gate filter and the mixer's gate resistors, and drives the IF stages' replica nodes and the detector's gate bias from copies at four to eight times their current. For the first part of FAST the bias outputs of the IF stages and the detector carry about 4.5 times their current, and IB_MIX about ten times into nine more copies of the mixer's bias diode, so that the mixer's 12 pF couplers charge without overshoot. FAST falls before the first listen bit, so the filters are back in place while the receiver listens.
 
-A wake after turn-on: with the carrier already on when EN, the LO and ITH rise, the carrier on for ten bit periods from EN, then a space and 1011, two kit flip-flops sample DOUT on the rising and falling edges of a bit clock that starts with EN and rises 400 ns into each bit. At 3 mV every corner decoded every sample after the turn-on bits with no error, with a least slicer margin of 24.5 mV at tt, 26.4 mV at ss and 21.8 mV at ff; at 1 mV at tt, with 11.8 mV (CI wake, extracted core).
+A wake after turn-on: with the carrier already on when EN, the LO and ITH rise, the carrier on for ten bit periods from EN, then a space and 1011, two kit flip-flops sample DOUT on the rising and falling edges of a bit clock that starts with EN and rises 400 ns into each bit. At 3 mV every corner decoded every sample after the turn-on bits with no error, with a least slicer margin of 24.5 mV at tt, 26.4 mV at ss and 21.8 mV at ff; at 1 mV at tt, at the nominal draw, with 11.8 mV at one carrier phase (CI wake, extracted core; Sensitivity above).
 
 Start-up
 --------

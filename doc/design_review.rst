@@ -264,6 +264,11 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - The plan's average power did not say what it counts.
      - listen_uw counts the receiver's supply, including the host's threshold mirror output, which is fed from it, over one window and the rest of a 7.8 ms period at the off current read a millisecond after the window; it does not count the host's reference, its LO or the scheduler's logic, which is later work.
      - listen (L4).
+   * - D1
+     - medium
+     - The 1 mV figures hold at the nominal draw and one carrier phase, not every typical part or phase.
+     - Documents say so.
+     - None; no row runs 1 mV with mismatch.
 
 
 Mutants of the detector and slicer models

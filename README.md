@@ -20,7 +20,7 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 
 | Row | Limit | Result | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Burst 1011 at 1 mV, bit errors | 0 | 0, least slicer margin 12.4 mV | tt | extracted core | CI, rx_burst |
+| Burst 1011 at 1 mV, bit errors | 0 | 0 at the nominal draw, least slicer margin 12.4 mV at one carrier phase; fails in some mismatch draws, which no row runs (below) | tt | extracted core | CI, rx_burst |
 | Burst 1011 at 3 mV, bit errors | 0 | 0 at every corner, least margin 22.3 mV (ff) | tt, ss, ff | extracted core | CI, rx_burst |
 | Burst 1011 at 3 mV, share of 40 mismatch draws decoded | at least 0.95 | 1 (40 of 40) | ss | extracted core | CI, rx_burst |
 | Detector and slicer, share of 40 mismatch draws resolved | at least 0.95 | 1 (40 of 40) | ss | schematic of kw_det and kw_slicer | CI, detslicer |
@@ -51,7 +51,7 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 | Threshold source's current with EN low (own) | at most 100 nA | 19.8 nA at most (ff); 0.17 nA (tt) | tt, ss, ff | extracted core | CI, listen |
 | Listening power, a 6.5 us window every 7.8 ms (own) | at most 1 uW at tt, 5 uW at ff | 0.719 uW (tt), 3.46 uW (ff) | tt, ff | extracted core | CI, listen |
 | Wake after turn-on under a carrier preamble, 3 mV, bit errors (own) | 0 | 0 at every corner, least slicer margin 21.8 mV (ff) | tt, ss, ff | extracted core | CI, wake |
-| The same at 1 mV (own) | 0 | 0, least slicer margin 11.8 mV | tt | extracted core | CI, wake |
+| The same at 1 mV (own) | 0 | 0 at the nominal draw, least slicer margin 11.8 mV at one carrier phase (below) | tt | extracted core | CI, wake |
 
 The supply power is 0.400 mW at ss and 0.922 mW at ff with the 3 mV burst (CI, rx_burst). The noise row is a stretch row and gates nothing. It read 10.98 nV/rtHz on the schematic in the CI run before the core was drawn. The bench refers the output noise through the conversion gain, and the extracted mixer's gain is 0.8 dB below its schematic's at tt.
 
@@ -68,6 +68,8 @@ The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI r
 At the corner crossings that the specification's ranges allow, rx_burst at 3 mV decoded 1011 with a least margin of 20.3 mV at ss, 0 C, 1.4 V with low passives and 28.8 mV at ff, 70 C, 1.4 V with high passives (make crossings, extracted core). The operating points at the corners and crossings are in doc/operating_points.rst, the review cases in doc/design_review.rst, and the design failures in doc/failures.rst. signoff/pending, the list of what is not met or not built, holds two rows: the turn-on over the 40 mismatch draws at ss (below), and the detector's supply rejection with a mark at ff, where the chain's own low-frequency path gives 0.107 mV/mV on the schematic core as well as the extracted one (doc/failures.rst). The noise row is a stretch row and is missed, as stated above.
 
 The slicer's decision time meets its row at the nominal draw only. Over the 40 draws at ss (CI, detslicer, schematic of kw_det and kw_slicer) the decision time at 10 mV overdrive is within 50 ns in 23 draws and 50.6 to 146 ns in 15. In the other 2 draws the slicer does not trip on the rising 10 mV step at all, because that draw's offset and hysteresis together exceed 10 mV, and it trips only at the next 300 mV step. Every draw still resolves the keyed tone, and after a mark the first slicer's output falls at least 98.6 ns before the space sample (draw 39).
+
+The 1 mV burst at tt is decoded at the nominal draw. In mismatch draws at tt it fails in some: the detector's step at 1 mV is small against a draw's slicer offset and hysteresis, the slicer does not trip during a mark, and every mark reads as a space. No row runs 1 mV with mismatch, so no run of the project's own gives a figure for it. The slicer margins at 1 mV, of the transistors (rx_burst, wake) and of the model, are REF - DET at the clock edges at one phase of the carrier. During a mark the square-law detector leaves a ripple at twice the IF, 40 MHz, on REF - DET; every clock edge falls at the same phase of it, and that phase moves with the carrier's. At 1 mV the ripple is a large part of the margin, so these margins are not the least margin over the carrier's phase.
 
 ## Design
 
@@ -118,7 +120,7 @@ EN is a VDD-level input, active high. With EN low every bias branch is off and k
 
 When EN rises, kw_bias's timer (about 1 Mohm and 2.3 pF) starts as soon as the beta multiplier runs, and FAST bypasses the IF stages' and the detector's gate filters and the mixer's gate resistors for about 1.8 us at tt, while copies at four to eight times the current drive the replica nodes and a boost charges the couplers. With the LO and ITH starting with EN and no carrier, every current is within 2% of its final value and DET - REF within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the second turn-on after 5 us with EN low included). Over the 40 mismatch draws at ss this is not yet met: 33 draws take 2.47 to 2.96 us, six take 3.08 to 3.37 us, five of them held by the mixer's current and one (draw 25) by the detector's, and in draw 1 the detector's current is still outside its band at the end of the 3.5 us record (CI turn_on); the row is open on signoff/pending. Two changes simulated on a copy, an earlier end of the mixer's boost and a larger gate-bias mirror in kw_det, brought it to 38 of 40 draws, the other two at 3.05 and 3.02 us, and were not taken into this design (doc/failures.rst). The timer is held while the start-up node is high, so after EN rises it counts from the bias running; with EN tied high through a supply ramp that does not hold at ss and ff (below).
 
-Listening, the receiver is on for a 6.5 us window every 7.8 ms: 0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits. One window with no carrier costs 5.30 nJ at tt, and the average supply power is 0.719 uW at tt, 0.370 uW at ss and 3.46 uW at ff (CI listen, extracted core). It counts the receiver's supply and the host's threshold mirror, fed from it, and not the host's LO, reference or logic. The scheduler and the correlator's second record are later work. The wake bench turns the receiver on under a carrier preamble and then checks that a space and 1011 are decoded by kit flip-flops on either edge of a bit clock that starts with EN: at 3 mV every corner decoded every sample with no error, with a least slicer margin of 21.8 mV at ff, and at 1 mV at tt with 11.8 mV (CI wake, extracted core).
+Listening, the receiver is on for a 6.5 us window every 7.8 ms: 0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits. One window with no carrier costs 5.30 nJ at tt, and the average supply power is 0.719 uW at tt, 0.370 uW at ss and 3.46 uW at ff (CI listen, extracted core). It counts the receiver's supply and the host's threshold mirror, fed from it, and not the host's LO, reference or logic. The scheduler and the correlator's second record are later work. The wake bench turns the receiver on under a carrier preamble and then checks that a space and 1011 are decoded by kit flip-flops on either edge of a bit clock that starts with EN: at 3 mV every corner decoded every sample with no error, with a least slicer margin of 21.8 mV at ff, and at 1 mV at tt, at the nominal draw, with 11.8 mV at one carrier phase (CI wake, extracted core).
 
 The bias starts by itself within 6.26 us (ss, 1 us ramp) of the end of a supply ramp with EN tied high (CI startup, extracted core). With EN tied high, though, a fast ramp at ss and ff first leaves the beta multiplier in a state of nearly no current in which the start-up has already released the timer, so FAST runs out before the bias starts: after a 1 us ramp the IF stages' currents settle after 3.2 us at tt but 63.5 us at ss and 44.6 us at ff (make powerup, extracted core, run once outside CI). A host that ties EN high waits about 70 us after the ramp before it relies on a decode at ss; one that takes EN low and then high once the supply is up gets the turn-on above. This is open; the changes tried are in doc/failures.rst.
 
