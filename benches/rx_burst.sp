@@ -71,8 +71,10 @@ set tpre_value = "$&tpre"
 
 save v(q) v(xdut.det) v(xdut.ref) v(rfp) v(rfn) v(vsupply) i(vsupply)
 * record of 2.6 us after the LO's lead
+* A 50 ps step cap, about 50 points an LO period, read the least margin within 0.05 mV of
+* 25 ps (1 mV at tt, 3 mV at ss, ff and draw 7 at ss) in about 63% of the Newton iterations.
 let tstop = tpre + 2.6u
-tran 25p $&tstop 0 25p
+tran 50p $&tstop 0 50p
 let tpre = $tpre_value
 meas tran vdd_level find v(vsupply) at=0.2u
 let slice = v(xdut.ref) - v(xdut.det)

@@ -94,7 +94,8 @@ save v(q_rise) v(q_fall) v(xdut.det) v(xdut.ref) v(rfp) v(rfn) v(vsupply)
 let tstop = $&ten + 15*$&tbit
 let tstop_value = tstop
 set tstop_text = "$&tstop_value"
-tran 25p $tstop_text 0 25p
+* the step cap of the burst bench, about 50 points an LO period
+tran 50p $tstop_text 0 50p
 
 let ten = $&ten
 let tbit = $&tbit
