@@ -94,7 +94,8 @@ save v(q_rise) v(q_fall) v(xdut.det) v(xdut.ref) v(rfp) v(rfn) v(vsupply)
 let tstop = $&ten + 15*$&tbit
 let tstop_value = tstop
 set tstop_text = "$&tstop_value"
-* the step cap of the burst bench, about 50 points an LO period
+* the step cap of the burst bench, about 50 points an LO period; at tt and 1 mV it read the
+* same bits and a least margin of 11.824 mV against 11.825 mV at 25 ps, in 61% of the iterations
 tran 50p $tstop_text 0 50p
 
 let ten = $&ten

@@ -102,17 +102,17 @@ These are the rows that CI holds the design to. The margin is the distance of th
      - Run, netlist
    * - Burst 1011 at 1 mV, tt, bit errors
      - 0
-     - 0 at the nominal draw, least slicer margin 12.4 mV at one carrier phase; fails in some mismatch draws, which no row runs (Sensitivity)
-     - 12.4 mV at one carrier phase
+     - 0 at the nominal draw, least slicer margin 12.3 mV at one carrier phase; fails in some mismatch draws, which no row runs (Sensitivity)
+     - 12.3 mV at one carrier phase
      - CI rx_burst, extracted core
    * - Burst 1011 at 3 mV, every corner, bit errors
      - 0
-     - 0, least margin 22.3 mV (ff)
-     - 22.3 mV
+     - 0, least margin 22.2 mV (ff)
+     - 22.2 mV
      - CI rx_burst, extracted core
    * - Burst 1011 at 3 mV, ss, share of 40 mismatch draws decoded
      - 0.95
-     - 1.00, least margin 21.2 mV (draw 7)
+     - 1.00, least margin 21.1 mV (draw 7)
      - 2 draws
      - CI rx_burst, extracted core
    * - Detector and slicer, ss, share of 40 draws resolved
@@ -229,7 +229,7 @@ The project's own rows are held the same way.
      - CI model at tt and ff, make model-params at ss; schematic of kw_slicer
    * - Model against transistors, least margin of the 1011 burst at 3 mV, ss
      - within 3 mV
-     - 1.04 mV (model 28.48 mV, transistors 27.44 mV)
+     - 1.09 mV (model 28.48 mV, transistors 27.39 mV)
      - 1.96 mV
      - make model-params (the model bench at ss), extracted core
    * - Committed parameters of the correlator's bench against the fit at ss, worst difference over its tolerance
@@ -241,11 +241,11 @@ The project's own rows are held the same way.
 Sensitivity
 -----------
 
-The transistors decode the 1011 burst at 1 mV at tt, at the nominal draw, with a least slicer margin of 12.4 mV, and at 3 mV with 25.0, 27.4 and 22.3 mV at tt, ss and ff (CI rx_burst, extracted core). The margin at 3 mV is set by the space samples, where the slicer input is the threshold step less the residue of the last mark. It no longer grows with the carrier, because the detector's step is then far past the threshold.
+The transistors decode the 1011 burst at 1 mV at tt, at the nominal draw, with a least slicer margin of 12.3 mV, and at 3 mV with 25.0, 27.4 and 22.2 mV at tt, ss and ff (CI rx_burst, extracted core). The margin at 3 mV is set by the space samples, where the slicer input is the threshold step less the residue of the last mark. It no longer grows with the carrier, because the detector's step is then far past the threshold.
 
 At 1 mV and tt the burst fails in some mismatch draws. In those draws the detector's step at 1 mV is small against the draw's slicer offset and hysteresis, the slicer does not trip during a mark, and every mark reads as a space. No row runs 1 mV with mismatch, so no run of the project's own gives a figure for it.
 
-Every slicer margin in this datasheet, of the transistors and of the model, is REF - DET at the clock edges, read at one phase of the carrier. During a mark the square-law detector leaves a ripple at twice the IF, 40 MHz, on REF - DET. Every clock edge falls at the same phase of that ripple, and the phase moves with the carrier's, so the margins move with the carrier's phase. At 1 mV the ripple is a large part of the margin, and the margins at 1 mV (12.4 mV in rx_burst, 11.8 mV in wake, and the model's below) are not the least margin over the carrier's phase.
+Every slicer margin in this datasheet, of the transistors and of the model, is REF - DET at the clock edges, read at one phase of the carrier. During a mark the square-law detector leaves a ripple at twice the IF, 40 MHz, on REF - DET. Every clock edge falls at the same phase of that ripple, and the phase moves with the carrier's, so the margins move with the carrier's phase. At 1 mV the ripple is a large part of the margin, and the margins at 1 mV (12.3 mV in rx_burst, 11.8 mV in wake, and the model's below) are not the least margin over the carrier's phase.
 
 The model, fitted at each corner, gives the least carrier amplitude at which the noiseless burst decodes with margin (sensitivity_mv). With the input-referred noise of the noise bench added as a seeded source, it counts the wrong samples of 40 bursts (200 samples).
 

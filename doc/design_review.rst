@@ -42,8 +42,8 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
    * - R6
      - medium
      - 44 rx_burst runs of 130,000 to 260,000 points take 12 to 24 minutes, so the whole run misses the 30 minute aim.
-     - TMAX of 25 ps, few saved nodes, faults aimed at short benches only.
-     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 25 min 39 s on 8 cores, with rx_burst's 44 runs at 7,098 s of ngspice time (longest 202 s) and lo_start's 43 runs at 2,513 s with a 50 ps step cap, recorded in the README. The first run with the model, the correlator and its flow took 30 min 37 s, and the changes that brought it under 30 minutes are in doc/failures.rst.
+     - A step cap of 25 ps, and of 50 ps on the long transients (rx_burst, wake, lo_start, turn_on), the first three checked against 25 ps; few saved nodes; faults aimed at short benches only.
+     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 25 min 39 s on 8 cores, with rx_burst's 44 runs at 7,098 s of ngspice time (longest 202 s) and lo_start's 43 runs at 2,513 s with a 50 ps step cap, recorded in the README. The first run with the model, the correlator and its flow took 30 min 37 s, and the changes that brought it under 30 minutes are in doc/failures.rst. The CI run on the power-down design took 2 h 5 min, and the run after it did not finish within the 7,200 s that a landing allows; rx_burst and wake now step at 50 ps (doc/failures.rst), and the README's Run time gives the present run.
    * - R7
      - low
      - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.
@@ -183,7 +183,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - model_gain compares the model's chain gain with IF gains fitted from the same chain at 20 MHz, so it could not fail for a wrong stage model.
      - Row model_margin: within one bench at ss, the model's least margin of the 1011 burst at 3 mV against the transistors' (rx_burst through signoff's netlist), within 3 mV.
-     - model at ss (make model-params, then CI, extracted core): 1.04 mV, the model's 28.48 mV against the transistors' 27.44 mV.
+     - model at ss (make model-params, then CI, extracted core): 1.09 mV, the model's 28.48 mV against the transistors' 27.39 mV.
    * - G6
      - medium
      - A CW signal of about a third of the carrier's amplitude from the image (360 MHz) to 433 MHz turns the spaces of a 3 mV burst into marks at tt: nothing selects the channel.
@@ -203,7 +203,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - On a fresh clone `make rx`, the README's first command, stopped with "there is no file build/gds/kw_bias.gds". The README put three sections between the block diagram and the table of results.
      - Every make target that simulates a drawn cell builds the layout first. CI clones the repository into an empty folder and runs `make rx` there beside the tests, and fails if it fails. The README opens with what the IP is, its block diagram and its table of results.
-     - CI: `make rx` on a fresh clone ran beside the tests and printed the five samples 0, 1, 0, 1, 1 of 1011 at 1 mV (bit errors 0, margin 12.4 mV). In the last CI run it printed the same samples, and .ci/run, which fails when `make rx` fails, exited 0.
+     - CI: `make rx` on a fresh clone ran beside the tests and printed the five samples 0, 1, 0, 1, 1 of 1011 at 1 mV (bit errors 0, margin 12.3 mV). In the last CI run it printed the same samples, and .ci/run, which fails when `make rx` fails, exited 0.
    * - L1
      - high
      - The host's bit clock has no fixed phase to the transmitter's bits, and in listen mode it starts at any instant. At ss the slicer follows a mark-to-space edge about 170 ns late, so about a third of the phases can lose the address.

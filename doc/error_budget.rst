@@ -75,7 +75,7 @@ The space samples set the margin. With no carrier the slicer input (REF - DET) s
 
 The slicer's trip points are read from a triangle of 5 mV/us, so they include the slicer's lag on that ramp, about 1.4 mV by the model's decision law. The model's static hysteresis at ss is 3.5 mV (CI model bench, slicer run, schematic). The worst single draw of the slicer falls at -10.9 mV and the worst of the detector sits at 24.9 mV, so even those two together would leave about 12 mV after the residue and the ripple.
 
-The 40 draws of the whole receiver at ss (CI rx_burst, extracted core) give a least slicer-input margin of 21.2 mV (draw 7), against a mean of 27.4 mV and a sigma of 2.94 mV, in line with the detector's spread above. Every draw decoded.
+The 40 draws of the whole receiver at ss (CI rx_burst, extracted core) give a least slicer-input margin of 21.1 mV (draw 7), against a mean of 27.3 mV and a sigma of 2.95 mV, in line with the detector's spread above. Every draw decoded.
 
 Mark samples
 ------------

@@ -158,7 +158,9 @@ CI over its 30 minutes
 
 The first whole CI run with the model bench, the correlator's bench and its flow took 30 min 37 s. The receiver's rows took 1,706 s on 8 cores and its faults 103 s, most of them the model bench run once for the kw_if2 fault with its six decks in series. The model bench now runs its decks side by side, the core's configuration runs beside the receiver's, and lo_start uses a 50 ps step cap. At 50 ps lo_start gave the same settling time as at 25 ps (0.6109 us in the slowest draw at ss, and 0 at tt and ss), with its final values within 0.02 mV, in about 60% of the time (ngspice on copies of the CI decks).
 
-With the power-down and turn-on work the CI run took 2 h 5 min, against the aim of 30 minutes (the README's Run time). rx_burst's 44 runs took 20,954 s of ngspice time against 7,098 s before: the fast copies, the power-down switches and the extracted timer made each run about three times as long, and the turn-on and wake benches added 13,296 and 4,167 s. Every row and every draw stays in CI. Nothing has yet been done to shorten the runs; the step caps and the length of rx_burst's record are the first places to look, and each needs its figure checked against the present one before it is taken.
+With the power-down and turn-on work the CI run took 2 h 5 min, against the aim of 30 minutes (the README's Run time). rx_burst's 44 runs took 20,954 s of ngspice time against 7,098 s before: the fast copies, the power-down switches and the extracted timer made each run about three times as long, and the turn-on and wake benches added 13,296 and 4,167 s. Every row and every draw stays in CI.
+
+The next whole run, on the same design with documents changed, did not finish within the 7,200 s that a landing allows, where the run before had taken 7,004 s there. Cause: ngspice time alone, with rx_burst and wake stepping at 25 ps, and the longest single runs, the wake transients and the two turn-ons at each corner, started last, because signoff starts the runs in the order of the rows and theirs were the last rows. Fix: rx_burst and wake now step at 50 ps, as lo_start and turn_on do. On copies of the CI decks, 50 ps gave the least margin within 0.05 mV of 25 ps (12.334 against 12.361 mV at tt and 1 mV, 27.388 against 27.440 mV at ss, 22.216 against 22.256 mV at ff and 21.136 against 21.188 mV in draw 7 at ss, all at 3 mV), the same bits and the supply power within 0.01%, in 63% of the Newton iterations at tt; 100 ps moved the margin at tt and 1 mV by 0.17 mV for 47% and was not taken. wake at tt and 1 mV read the same bits and a least margin of 11.824 mV at 50 ps against 11.825 mV at 25 ps, in 61% of the Newton iterations. The turn-on and wake rows now come first among the project's own rows, so that the short runs of the mismatch draws fill the end of the run, and the turn_on and wake benches may run for 60 minutes: on a host that ran ngspice two to three times as slowly, the two turn-ons at tt and the wake runs passed the default 30 minutes. That is a run's time-out, not a limit. In the CI run after the change, every one of rx_burst's 44 runs read the same bits as at 25 ps, with the least margins 0.02 to 0.13 mV lower, in 60% of the Newton iterations (10.1 million against 16.8 million). The figures of make crossings in the README and doc/design_review.rst were read at 25 ps, before the change. That run took 3 h 33 min on a host that ran ngspice about three times as slowly as the host of the 2 h 5 min run (the two turn-ons at ff took 3,578 s against 1,147 s), so it tells the run's ngspice time, not the landing's wall time (the README's Run time).
 
 
 A floating FAST net stopped the operating point
@@ -199,7 +201,7 @@ The timer's wiring in the drawn kw_bias
 The first drawn timer made FAST 17% longer than the schematic's at tt and 32% at ss (bias_enable, extracted kw_bias), because each timer inverter's weak 0.42/8 nfet pulled its output's trunk of about 33 fF through a slow input ramp. Two minimum inverters beside each timer inverter now drive the trunks, which brought the excess to 12% at tt and 16% at ss, and the timer capacitor went from 2.6 to 2.3 pF so that FAST in the drawn cell is about as long as the schematic was designed for.
 
 The beta multiplier's restart in the drawn kw_bias
--------------------------------------------------
+--------------------------------------------------
 
 With the drawn kw_bias, IB_SLC took 1.21 us at ss to come back within 2% after EN had been low for 5 us, against 0.29 us on the schematic (signoff sim, bias_enable at ss, extracted and schematic). Waveforms of a copy of the bench, run with signoff's start-up file, showed two causes. The end of the boost kicked pbias by about 3 mV through 4 fF of wiring to boostb and 4 fF to pboost, rails that ran beside pbias's; pbias's rails now lie between VDD's and quiet nets, which took the figure to 1.11 us. The larger cause was the cascode's gate ncas, held at VSS with EN low, which its 0.6 uA feed charged through about 0.3 pF of wiring back to 0.9 V only 0.6 us after EN rose, starving the K side meanwhile (at 0.15 us ncas was at 0.30 V, against 0.93 V on the schematic). Two feeds and two level diodes in parallel, the same current density at twice the current, brought the figure to 0.51 us (signoff sim, bias_enable at ss, extracted kw_bias). A slower fall of the boost's gate and 0.5 pF on pbias were each tried on a copy of the extracted netlist and each made it slightly longer (1.13 and 1.16 us).
 

@@ -20,8 +20,8 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 
 | Row | Limit | Result | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Burst 1011 at 1 mV, bit errors | 0 | 0 at the nominal draw, least slicer margin 12.4 mV at one carrier phase; fails in some mismatch draws, which no row runs (below) | tt | extracted core | CI, rx_burst |
-| Burst 1011 at 3 mV, bit errors | 0 | 0 at every corner, least margin 22.3 mV (ff) | tt, ss, ff | extracted core | CI, rx_burst |
+| Burst 1011 at 1 mV, bit errors | 0 | 0 at the nominal draw, least slicer margin 12.3 mV at one carrier phase; fails in some mismatch draws, which no row runs (below) | tt | extracted core | CI, rx_burst |
+| Burst 1011 at 3 mV, bit errors | 0 | 0 at every corner, least margin 22.2 mV (ff) | tt, ss, ff | extracted core | CI, rx_burst |
 | Burst 1011 at 3 mV, share of 40 mismatch draws decoded | at least 0.95 | 1 (40 of 40) | ss | extracted core | CI, rx_burst |
 | Detector and slicer, share of 40 mismatch draws resolved | at least 0.95 | 1 (40 of 40) | ss | schematic of kw_det and kw_slicer | CI, detslicer |
 | Mixer conversion gain at 20 MHz | at least 4 dB | 10.94 dB (ss) to 12.05 dB (tt) | tt, ss, ff | extracted core | CI, mixer |
@@ -42,7 +42,7 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 | Least carrier that the model decodes (own) | at most 1 mV | 0.941 mV | tt | model | CI, model |
 | Model against transistors, detector's fit error over eight amplitudes (own) | at most 10% | 3.81% (tt), 4.11% (ss), 3.22% (ff) | tt, ss, ff | model and schematic of kw_det | CI, model (ss: make model-params) |
 | Model against transistors, slicer's decision-time fit error (own) | at most 20% | 4.17% (tt), 3.72% (ss), 3.70% (ff) | tt, ss, ff | model and schematic of kw_slicer | CI, model (ss: make model-params) |
-| Model against transistors, least margin of the 3 mV burst (own) | within 3 mV | 1.04 mV (model 28.48 mV, transistors 27.44 mV) | ss | model and extracted core | CI, model |
+| Model against transistors, least margin of the 3 mV burst (own) | within 3 mV | 1.09 mV (model 28.48 mV, transistors 27.39 mV) | ss | model and extracted core | CI, model |
 | Committed parameters of the correlator's bench against the fit (own) | at most 1 tolerance | 0.002 tolerances: model/parameters_ss.txt is this fit | ss | model | CI, model |
 | Turn-on from EN: currents within 2%, DET - REF within 2 mV, worst of two turn-ons (own) | at most 3 us | 2.53 us at most (ss); 2.00 us (tt), 1.70 us (ff) | tt, ss, ff | extracted core | CI, turn_on |
 | The same over 40 mismatch draws, one turn-on (own) | at most 3 us in every draw | missed, open: 2.47 to 2.96 us in 33 of 40 draws; 3.08 to 3.37 us in draws 25, 26, 14, 34, 24 and 9, and never within the 3.5 us record in draw 1 | ss | extracted core | CI, turn_on |
@@ -61,7 +61,7 @@ The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI r
 
 | Row | Least margin | Draw | Next |
 |---|---|---|---|
-| Burst 1011 at 3 mV decoded | 21.2 mV at the slicer input | 7 | 21.6 mV (draw 8) |
+| Burst 1011 at 3 mV decoded | 21.1 mV at the slicer input | 7 | 21.5 mV (draw 8) |
 | Detector and slicer resolved | 20.8 mV at the slicer input | 7 | 20.9 mV (draw 8) |
 | Settling after the LO starts | 0.395 us under the limit (0.605 us) | 7 | 0.399 us (draw 37) |
 
@@ -141,4 +141,4 @@ Each bench in benches/ is a plain ngspice deck that signoff runs at every corner
 
 ## Run time
 
-The CI run of `.ci/run` for this design, on a clean clone with an empty HOME and 8 cores, took 2 h 5 min (10:54:31 to 12:59:13), against an aim of 30 minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS, `make rx` on its own fresh clone decoded 1011 at 1 mV, and signoff/receiver.toml ended SIGNOFF OPEN: 31 of its 33 rows passed, its five planted faults were each caught, and the two rows that failed are those on signoff/pending, the turn-on over the mismatch draws and the detector's supply rejection with a mark at ff. The receiver's rows took 7,291 s. The benches share the 8 cores, so their spans overlap. The longest bench is rx_burst, whose 44 runs took 20,954 s of ngspice time (the longest single run 616 s, draw 13 at ss) and spanned the run's first 46 minutes; then turn_on, 13,296 s over its 43 runs (1,147 s at ff for its two turn-ons, about 200 s a draw), lo_start, 7,493 s over 43 runs, and wake, 4,167 s over four runs (1,151 s at ff), whose ff and ss runs took the run's last 20 minutes. In the last complete CI run on the design before the power-down devices, which took 25 min 39 s, rx_burst took 7,098 s of ngspice time: the power-down and turn-on devices, the fast copies and the extracted timer made each run about three times as long, and turn_on and wake are new. Every row and every draw stays in CI; none was moved to a make target. The figures of the README, the datasheet and doc/design_review.rst marked CI come from this run, on the design of the commit it cloned; what was committed after it changes documents and the reasons on signoff/pending only.
+The CI run of `.ci/run` for this design, on a clean clone with an empty HOME and 8 cores, took 3 h 33 min (08:25:30 to 11:58:07), against an aim of 30 minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS, `make rx` on its own fresh clone decoded 1011 at 1 mV, and signoff/receiver.toml ended SIGNOFF OPEN: 31 of its 33 rows passed, its five planted faults were each caught, and the two rows that failed are those on signoff/pending, the turn-on over the mismatch draws and the detector's supply rejection with a mark at ff. The receiver's rows took 12,421 s and its faults 329 s. This host ran ngspice about three times as slowly as the host of the run before, which took 2 h 5 min on the same design: the two turn-ons at ff took 3,578 s here against 1,147 s there. The benches share the 8 cores, so their spans overlap. In ngspice time, rx_burst's 44 runs took 25,335 s (the longest 812 s, at ff), detslicer's 43 runs 12,641 s, turn_on's 43 runs 31,799 s (2,696 to 3,578 s for the two turn-ons at each corner, 427 to 687 s a draw), lo_start's 43 runs 16,399 s and wake's four runs 7,347 s (the longest 2,035 s, at ff). rx_burst and wake step at 50 ps, and took 60% of the Newton iterations that they took at 25 ps; the turn-on and wake rows start first among the project's own rows, so the mismatch draws of turn_on and lo_start fill the end of the run. The run before these changes, on the same design, did not finish within the 7,200 s that a landing allows (doc/failures.rst). Every row and every draw stays in CI; none was moved to a make target. The figures of the README, the datasheet and doc/design_review.rst marked CI come from this run, on the design of the commit it cloned; what was committed after it changes documents, comments and the datasheet's plots only.
