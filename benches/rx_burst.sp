@@ -72,7 +72,8 @@ set tpre_value = "$&tpre"
 save v(q) v(xdut.det) v(xdut.ref) v(rfp) v(rfn) v(vsupply) i(vsupply)
 * record of 2.6 us after the LO's lead
 * A 50 ps step cap, about 50 points an LO period, read the least margin within 0.05 mV of
-* 25 ps (1 mV at tt, 3 mV at ss, ff and draw 7 at ss) in about 63% of the Newton iterations.
+* 25 ps (1 mV at tt, 3 mV at ss, ff and draw 7 at ss) in about 63% of the Newton iterations;
+* over the 44 runs of the CI run that followed, the same bits and margins 0.02 to 0.13 mV lower.
 let tstop = tpre + 2.6u
 tran 50p $&tstop 0 50p
 let tpre = $tpre_value

@@ -141,4 +141,4 @@ Each bench in benches/ is a plain ngspice deck that signoff runs at every corner
 
 ## Run time
 
-The CI run of `.ci/run` for this design, on a clean clone with an empty HOME and 8 cores, took 3 h 33 min (08:25:30 to 11:58:07), against an aim of 30 minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS, `make rx` on its own fresh clone decoded 1011 at 1 mV, and signoff/receiver.toml ended SIGNOFF OPEN: 31 of its 33 rows passed, its five planted faults were each caught, and the two rows that failed are those on signoff/pending, the turn-on over the mismatch draws and the detector's supply rejection with a mark at ff. The receiver's rows took 12,421 s and its faults 329 s. This host ran ngspice about three times as slowly as the host of the run before, which took 2 h 5 min on the same design: the two turn-ons at ff took 3,578 s here against 1,147 s there. The benches share the 8 cores, so their spans overlap. In ngspice time, rx_burst's 44 runs took 25,335 s (the longest 812 s, at ff), detslicer's 43 runs 12,641 s, turn_on's 43 runs 31,799 s (2,696 to 3,578 s for the two turn-ons at each corner, 427 to 687 s a draw), lo_start's 43 runs 16,399 s and wake's four runs 7,347 s (the longest 2,035 s, at ff). rx_burst and wake step at 50 ps, and took 60% of the Newton iterations that they took at 25 ps; the turn-on and wake rows start first among the project's own rows, so the mismatch draws of turn_on and lo_start fill the end of the run. The run before these changes, on the same design, did not finish within the 7,200 s that a landing allows (doc/failures.rst). Every row and every draw stays in CI; none was moved to a make target. The figures of the README, the datasheet and doc/design_review.rst marked CI come from this run, on the design of the commit it cloned; what was committed after it changes documents, comments and the datasheet's plots only.
+The CI run of `.ci/run` for this design, on a clean clone with an empty HOME and 8 cores, took 3 h 33 min (08:25:30 to 11:58:07), against an aim of 30 minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS, `make rx` on its own fresh clone decoded 1011 at 1 mV, and signoff/receiver.toml ended SIGNOFF OPEN: 31 of its 33 rows passed, its five planted faults were each caught, and the two rows that failed are those on signoff/pending, the turn-on over the mismatch draws and the detector's supply rejection with a mark at ff. The receiver's rows took 12,421 s and its faults 329 s. This host ran ngspice about three times as slowly as the host of the run before, which took 2 h 5 min on the same design: the two turn-ons at ff took 3,578 s here against 1,147 s there. The benches share the 8 cores, so their spans overlap. In ngspice time, rx_burst's 44 runs took 25,335 s (the longest 812 s, at ff), detslicer's 43 runs 12,641 s, turn_on's 43 runs 31,799 s (2,696 to 3,578 s for the two turn-ons at each corner, 427 to 687 s a draw), lo_start's 43 runs 16,399 s and wake's four runs 7,347 s (the longest 2,035 s, at ff). rx_burst and wake step at 50 ps; rx_burst's runs took 60% of the Newton iterations that they took at 25 ps, and wake's run at tt and 1 mV 61% on a copy; the turn-on and wake rows start first among the project's own rows, so the mismatch draws of turn_on and lo_start fill the end of the run. The run before these changes, on the same design, did not finish within the 7,200 s that a landing allows (doc/failures.rst). Every row and every draw stays in CI; none was moved to a make target. The figures of the README, the datasheet and doc/design_review.rst marked CI come from this run, on the design of the commit it cloned; what was committed after it changes documents, comments and the datasheet's plots only.
