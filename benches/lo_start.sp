@@ -40,9 +40,11 @@ rith vdd ith 1meg
 
 .control
 save v(xdut.det) v(xdut.ref)
-* A 50 ps step cap, about 50 points an LO period, read the same settling time as 25 ps
-* (0.6109 us in the slowest draw at ss, and 0 at tt and ss) in 60% of the time.
-tran 50p $&tstop 0 50p
+* The step is left to the truncation error, with a cap of 1 ns. On copies of the CI decks the
+* cap read the same settling time as 50 ps (0.6055 against 0.6052 us in the slowest draw at ss,
+* 0 at tt) with the final value within 0.03 mV, in 40 to 42% of the time points. A burst bench
+* with a carrier keeps a 50 ps cap: there 1 ns moved the least margin at tt and 1 mV by 2.1 mV.
+tran 100p $&tstop 0 1n
 let tend = $&tstop
 let tbegin = tend - $&tfinal
 let slice = v(xdut.det) - v(xdut.ref)

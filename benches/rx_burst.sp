@@ -71,11 +71,14 @@ set tpre_value = "$&tpre"
 
 save v(q) v(xdut.det) v(xdut.ref) v(rfp) v(rfn) v(vsupply) i(vsupply)
 * record of 2.6 us after the LO's lead
-* A 50 ps step cap, about 50 points an LO period, read the least margin within 0.05 mV of
-* 25 ps (1 mV at tt, 3 mV at ss, ff and draw 7 at ss) in about 63% of the Newton iterations;
-* over the 44 runs of the CI run that followed, the same bits and margins 0.02 to 0.13 mV lower.
+* A 100 ps step cap, about 26 points an LO period, with the truncation error shortening the
+* step at the LO's edges. On copies of the CI decks it read the same bits as 50 ps, the least
+* margin 0.15 mV lower at tt and 1 mV (12.188 against 12.334 mV), 0.04 and 0.08 mV lower at
+* ff and in draw 1 at ss at 3 mV, and the supply power within 0.01%, in 72 to 77% of the
+* Newton iterations. 50 ps had read within 0.05 mV of 25 ps. A cap of 1 ns moved the margin at
+* tt and 1 mV by 2.1 mV.
 let tstop = tpre + 2.6u
-tran 50p $&tstop 0 50p
+tran 100p $&tstop 0 100p
 let tpre = $tpre_value
 meas tran vdd_level find v(vsupply) at=0.2u
 let slice = v(xdut.ref) - v(xdut.det)

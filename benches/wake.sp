@@ -94,9 +94,11 @@ save v(q_rise) v(q_fall) v(xdut.det) v(xdut.ref) v(rfp) v(rfn) v(vsupply)
 let tstop = $&ten + 15*$&tbit
 let tstop_value = tstop
 set tstop_text = "$&tstop_value"
-* the step cap of the burst bench, about 50 points an LO period; at tt and 1 mV it read the
-* same bits and a least margin of 11.824 mV against 11.825 mV at 25 ps, in 61% of the iterations
-tran 50p $tstop_text 0 50p
+* the step cap of the burst bench, 100 ps; on copies of the CI decks it read the same bits as
+* 50 ps and a least margin of 11.711 against 11.824 mV at tt and 1 mV and 21.792 against
+* 21.801 mV at ff and 3 mV, in 68 to 71% of the Newton iterations (50 ps had read 11.824 mV
+* against 11.825 mV at 25 ps at tt and 1 mV)
+tran 100p $tstop_text 0 100p
 
 let ten = $&ten
 let tbit = $&tbit
