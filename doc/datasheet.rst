@@ -102,8 +102,8 @@ These are the rows that CI holds the design to. The margin is the distance of th
      - Run, netlist
    * - Burst 1011 at 1 mV, tt, bit errors
      - 0
-     - 0 at the nominal draw, least slicer margin 12.3 mV at one carrier phase; fails in some mismatch draws, which no row runs (Sensitivity)
-     - 12.3 mV at one carrier phase
+     - 0 at the nominal draw, least slicer margin 12.2 mV at one carrier phase; fails in some mismatch draws, which no row runs (Sensitivity)
+     - 12.2 mV at one carrier phase
      - CI rx_burst, extracted core
    * - Burst 1011 at 3 mV, every corner, bit errors
      - 0
@@ -241,11 +241,11 @@ The project's own rows are held the same way.
 Sensitivity
 -----------
 
-The transistors decode the 1011 burst at 1 mV at tt, at the nominal draw, with a least slicer margin of 12.3 mV, and at 3 mV with 25.0, 27.4 and 22.2 mV at tt, ss and ff (CI rx_burst, extracted core). The margin at 3 mV is set by the space samples, where the slicer input is the threshold step less the residue of the last mark. It no longer grows with the carrier, because the detector's step is then far past the threshold.
+The transistors decode the 1011 burst at 1 mV at tt, at the nominal draw, with a least slicer margin of 12.2 mV, and at 3 mV with 24.9, 27.3 and 22.2 mV at tt, ss and ff (CI rx_burst, extracted core). The margin at 3 mV is set by the space samples, where the slicer input is the threshold step less the residue of the last mark. It no longer grows with the carrier, because the detector's step is then far past the threshold.
 
 At 1 mV and tt the burst fails in some mismatch draws. In those draws the detector's step at 1 mV is small against the draw's slicer offset and hysteresis, the slicer does not trip during a mark, and every mark reads as a space. No row runs 1 mV with mismatch, so no run of the project's own gives a figure for it.
 
-Every slicer margin in this datasheet, of the transistors and of the model, is REF - DET at the clock edges, read at one phase of the carrier. During a mark the square-law detector leaves a ripple at twice the IF, 40 MHz, on REF - DET. Every clock edge falls at the same phase of that ripple, and the phase moves with the carrier's, so the margins move with the carrier's phase. At 1 mV the ripple is a large part of the margin, and the margins at 1 mV (12.3 mV in rx_burst, 11.8 mV in wake, and the model's below) are not the least margin over the carrier's phase.
+Every slicer margin in this datasheet, of the transistors and of the model, is REF - DET at the clock edges, read at one phase of the carrier. During a mark the square-law detector leaves a ripple at twice the IF, 40 MHz, on REF - DET. Every clock edge falls at the same phase of that ripple, and the phase moves with the carrier's, so the margins move with the carrier's phase. At 1 mV the ripple is a large part of the margin, and the margins at 1 mV (12.2 mV in rx_burst, 11.7 mV in wake, and the model's below) are not the least margin over the carrier's phase.
 
 The model, fitted at each corner, gives the least carrier amplitude at which the noiseless burst decodes with margin (sensitivity_mv). With the input-referred noise of the noise bench added as a seeded source, it counts the wrong samples of 40 bursts (200 samples).
 
@@ -277,7 +277,7 @@ The model, fitted at each corner, gives the least carrier amplitude at which the
      - 41
      - 0
 
-The tt and ff rows come from CI model and the ss row from make model-params, both on the extracted core. At 3 mV and ss the model gives a slicer input of 28.5 mV at 1.25 us, the space sample after the first mark, against 27.4 mV from the transistors (CI rx_burst, extracted core).
+The tt and ff rows come from CI model and the ss row from make model-params, both on the extracted core. At 3 mV and ss the model gives a slicer input of 28.5 mV at 1.25 us, the space sample after the first mark, against 27.3 mV from the transistors (CI rx_burst, extracted core).
 
 Power
 -----
@@ -335,16 +335,16 @@ EN selects between two states, and a third, listening, is EN switched by the hos
 
 The off current counts the receiver's supply and the host's threshold mirror, whose output is fed from it; with EN low kw_det's switch leaves 0.17 nA at tt and 19.8 nA at ff of the threshold source flowing. The listening power counts one window of EN high (0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits), the decay after it, and the rest of a 7.8 ms period at the off current; it does not count the host's LO, its reference current or the scheduler's logic, which is later work. A window costs 5.30 nJ of supply energy at tt, 2.87 nJ at ss and 7.04 nJ at ff (CI listen).
 
-Turn-on: when EN rises, with the LO and ITH starting at the same instant and no carrier, kw_bias's outputs and every tail and gm-pair current are within 2% of their final values and DET - REF is within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the worst of two turn-ons, the second after 5 us with EN low). Over the 40 mismatch draws at ss the row is not met: in the CI run, 33 draws took 2.47 to 2.96 us, draws 25, 26, 14, 34, 24 and 9 took 3.08 to 3.37 us, five of them held by the mixer's current and draw 25 by the detector's, and in draw 1 the detector's current was still outside its band at the end of the 3.5 us record; the row is open on signoff/pending. Inside kw_bias a timer of about 1 Mohm and 2.3 pF, held discharged while EN is low and until the beta multiplier runs, keeps FAST high for about 1.8 us at tt after the bias starts: FAST bypasses every gate filter and the mixer's gate resistors, and drives the IF stages' replica nodes and the detector's gate bias from copies at four to eight times their current. For the first part of FAST the bias outputs of the IF stages and the detector carry about 4.5 times their current, and IB_MIX about ten times into nine more copies of the mixer's bias diode, so that the mixer's 12 pF couplers charge without overshoot. FAST falls before the first listen bit, so the filters are back in place while the receiver listens.
+Turn-on: when EN rises, with the LO and ITH starting at the same instant and no carrier, kw_bias's outputs and every tail and gm-pair current are within 2% of their final values and DET - REF is within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the worst of two turn-ons, the second after 5 us with EN low). Over the 40 mismatch draws at ss the row is not met: in the CI run, 33 draws took 2.47 to 2.96 us, draws 25, 26, 14, 34, 24 and 9 took 3.08 to 3.36 us, five of them held by the mixer's current and draw 25 by the detector's, and in draw 1 the detector's current was still outside its band at the end of the 3.5 us record; the row is open on signoff/pending. Inside kw_bias a timer of about 1 Mohm and 2.3 pF, held discharged while EN is low and until the beta multiplier runs, keeps FAST high for about 1.8 us at tt after the bias starts: FAST bypasses every gate filter and the mixer's gate resistors, and drives the IF stages' replica nodes and the detector's gate bias from copies at four to eight times their current. For the first part of FAST the bias outputs of the IF stages and the detector carry about 4.5 times their current, and IB_MIX about ten times into nine more copies of the mixer's bias diode, so that the mixer's 12 pF couplers charge without overshoot. FAST falls before the first listen bit, so the filters are back in place while the receiver listens.
 
-A wake after turn-on: with the carrier already on when EN, the LO and ITH rise, the carrier on for ten bit periods from EN, then a space and 1011, two kit flip-flops sample DOUT on the rising and falling edges of a bit clock that starts with EN and rises 400 ns into each bit. At 3 mV every corner decoded every sample after the turn-on bits with no error, with a least slicer margin of 24.5 mV at tt, 26.4 mV at ss and 21.8 mV at ff; at 1 mV at tt, at the nominal draw, with 11.8 mV at one carrier phase (CI wake, extracted core; Sensitivity above).
+A wake after turn-on: with the carrier already on when EN, the LO and ITH rise, the carrier on for ten bit periods from EN, then a space and 1011, two kit flip-flops sample DOUT on the rising and falling edges of a bit clock that starts with EN and rises 400 ns into each bit. At 3 mV every corner decoded every sample after the turn-on bits with no error, with a least slicer margin of 24.5 mV at tt, 26.3 mV at ss and 21.8 mV at ff; at 1 mV at tt, at the nominal draw, with 11.7 mV at one carrier phase (CI wake, extracted core; Sensitivity above).
 
 Start-up
 --------
 
 With EN tied high, the bias settles within 6.26 us (ss, 1 us ramp) after the supply ramp, without a reset (CI startup, extracted core). The turn-on timer is held while the start-up node is high, but at ss and ff a fast ramp first leaves the beta multiplier in a state of nearly no current in which the start-up has already released, so the timer runs out before the bias starts and the IF stages then settle through their 10 us filters. After a 1 us ramp with EN tied high, the IF stages' currents are within 2% of their final values after 3.2 us at tt, 63.5 us at ss and 44.6 us at ff, and DET - REF is within 2 mV of its quiet value after 3.7, 51.2 and 36.0 us (make powerup, extracted core, run once outside CI). A host that ties EN high should therefore power the receiver about 70 us before it relies on a decode; a host that takes EN low and then high once the supply is up gets the turn-on above. The causes and the changes tried are in doc/failures.rst.
 
-The LO must run before a burst. When it starts, the mixer's output offset steps onto the AC-coupled chain, and DET - REF is back within 2 mV of its final value 0.605 us later at most (40 draws at ss, CI lo_start, extracted core). The benches run the LO for 1 us before the record.
+The LO must run before a burst. When it starts, the mixer's output offset steps onto the AC-coupled chain, and DET - REF is back within 2 mV of its final value 0.606 us later at most (40 draws at ss, CI lo_start, extracted core). The benches run the LO for 1 us before the record.
 
 The correlator's reset is asserted at once and released on the second rising edge of clk after rst_n rises. Its bit record is then clear, and wake is low until a mark has been sampled.
 

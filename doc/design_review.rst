@@ -42,8 +42,8 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
    * - R6
      - medium
      - 44 rx_burst runs of 130,000 to 260,000 points take 12 to 24 minutes, so the whole run misses the 30 minute aim.
-     - A step cap of 25 ps, and of 50 ps on the long transients (rx_burst, wake, lo_start, turn_on), the first three checked against 25 ps; few saved nodes; faults aimed at short benches only.
-     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 25 min 39 s on 8 cores, with rx_burst's 44 runs at 7,098 s of ngspice time (longest 202 s) and lo_start's 43 runs at 2,513 s with a 50 ps step cap, recorded in the README. The first run with the model, the correlator and its flow took 30 min 37 s, and the changes that brought it under 30 minutes are in doc/failures.rst. The CI run on the power-down design took 2 h 5 min, and the run after it did not finish within the 7,200 s that a landing allows; rx_burst and wake now step at 50 ps (doc/failures.rst), and the README's Run time gives the present run.
+     - A step cap of 25 ps on the short LO transients (mixer, noise, ifchain), 100 ps on the burst transients (rx_burst, wake), checked against 50 ps and 25 ps, and the truncation error under a 1 ns cap where no carrier runs (lo_start, turn_on), checked against 50 ps; few saved nodes; faults aimed at short benches only.
+     - make rx-timing records the CPU seconds and accepted points of one ss run, and the README gives CI's wall time. Run: the CI run took 25 min 39 s on 8 cores, with rx_burst's 44 runs at 7,098 s of ngspice time (longest 202 s) and lo_start's 43 runs at 2,513 s with a 50 ps step cap, recorded in the README. The first run with the model, the correlator and its flow took 30 min 37 s, and the changes that brought it under 30 minutes are in doc/failures.rst. The CI run on the power-down design took 2 h 5 min, and the two runs after it did not finish within the 7,200 s that a landing allows; the step caps above are the fix (doc/failures.rst), and the README's Run time gives the present run, 1 h 11 min.
    * - R7
      - low
      - At ff, 1.8 V, 70 C with low resistors the constant-gm currents rise by about 52%.
@@ -183,7 +183,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - medium
      - model_gain compares the model's chain gain with IF gains fitted from the same chain at 20 MHz, so it could not fail for a wrong stage model.
      - Row model_margin: within one bench at ss, the model's least margin of the 1011 burst at 3 mV against the transistors' (rx_burst through signoff's netlist), within 3 mV.
-     - model at ss (make model-params, then CI, extracted core): 1.09 mV, the model's 28.48 mV against the transistors' 27.39 mV.
+     - model at ss (make model-params, then CI, extracted core): 1.15 mV, the model's 28.48 mV against the transistors' 27.33 mV.
    * - G6
      - medium
      - A CW signal of about a third of the carrier's amplitude from the image (360 MHz) to 433 MHz turns the spaces of a 3 mV burst into marks at tt: nothing selects the channel.
@@ -203,12 +203,12 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - On a fresh clone `make rx`, the README's first command, stopped with "there is no file build/gds/kw_bias.gds". The README put three sections between the block diagram and the table of results.
      - Every make target that simulates a drawn cell builds the layout first. CI clones the repository into an empty folder and runs `make rx` there beside the tests, and fails if it fails. The README opens with what the IP is, its block diagram and its table of results.
-     - CI: `make rx` on a fresh clone ran beside the tests and printed the five samples 0, 1, 0, 1, 1 of 1011 at 1 mV (bit errors 0, margin 12.3 mV). In the last CI run it printed the same samples, and .ci/run, which fails when `make rx` fails, exited 0.
+     - CI: `make rx` on a fresh clone ran beside the tests and printed the five samples 0, 1, 0, 1, 1 of 1011 at 1 mV (bit errors 0, margin 12.2 mV). In the last CI run it printed the same samples, and .ci/run, which fails when `make rx` fails, exited 0.
    * - L1
      - high
      - The host's bit clock has no fixed phase to the transmitter's bits, and in listen mode it starts at any instant. At ss the slicer follows a mark-to-space edge about 170 ns late, so about a third of the phases can lose the address.
      - The correlator will sample on both clock edges into two records and wake on either (the listening-mode logic, later work). The wake bench on transistors already decodes with two kit flip-flops, one on each edge, and counts a bit when either record is right throughout.
-     - wake in CI, extracted core: at 3 mV no bit error at tt, ss and ff, least slicer margin 21.8 mV (ff); at 1 mV at tt no bit error, margin 11.8 mV. The correlator's two records and the phase sweep of the logic bench are not built yet.
+     - wake in CI, extracted core: at 3 mV no bit error at tt, ss and ff, least slicer margin 21.8 mV (ff); at 1 mV at tt no bit error, margin 11.7 mV. The correlator's two records and the phase sweep of the logic bench are not built yet.
    * - L2
      - high
      - The clk-domain flag that ends a window freezes when the host stops its clock, so either the next window is blocked or the chain stays on 61 to 92 us longer.
@@ -218,7 +218,7 @@ Runs named "CI" are the run of `.ci/run` on a clean clone recorded in the README
      - high
      - Holding the 10 pF gate filters through the off period fails: switch leakage at ff and 70 C moves them 5 mV in 1 ms against 1.5 mV for 2% of current; bypassing them charges 10 pF from about 3 uA at ss in 2.5 us.
      - Bypass only. FAST, from a timer in kw_bias, bypasses every gate filter from EN low until about 1.5 us after the bias runs, and boosts the bias outputs for the first part of it; the IF stages' replica nodes are driven by eight-times copies, kw_det's gate bias by a four-times copy, and the mixer's gates and couplers by nine more copies of its bias diode with nine times its current.
-     - turn_on in CI, extracted core: 2.00, 2.53 and 1.70 us at tt, ss and ff, the worst of two turn-ons. Over the 40 draws at ss the row is not met: 33 draws within 2.96 us, six at 3.08 to 3.37 us and draw 1 never within the record (signoff/pending).
+     - turn_on in CI, extracted core: 2.00, 2.53 and 1.70 us at tt, ss and ff, the worst of two turn-ons. Over the 40 draws at ss the row is not met: 33 draws within 2.96 us, six at 3.08 to 3.36 us and draw 1 never within the record (signoff/pending).
    * - L4
      - medium
      - Leakage rises 130 to 500 times from tt at 27 C to ff at 70 C, so 0.1 uA at tt would be 13 to 50 uA at ff.

@@ -75,7 +75,7 @@ The space samples set the margin. With no carrier the slicer input (REF - DET) s
 
 The slicer's trip points are read from a triangle of 5 mV/us, so they include the slicer's lag on that ramp, about 1.4 mV by the model's decision law. The model's static hysteresis at ss is 3.5 mV (CI model bench, slicer run, schematic). The worst single draw of the slicer falls at -10.9 mV and the worst of the detector sits at 24.9 mV, so even those two together would leave about 12 mV after the residue and the ripple.
 
-The 40 draws of the whole receiver at ss (CI rx_burst, extracted core) give a least slicer-input margin of 21.1 mV (draw 7), against a mean of 27.3 mV and a sigma of 2.95 mV, in line with the detector's spread above. Every draw decoded.
+The 40 draws of the whole receiver at ss (CI rx_burst, extracted core) give a least slicer-input margin of 21.1 mV (draw 7), against a mean of 27.3 mV and a sigma of 2.99 mV, in line with the detector's spread above. Every draw decoded.
 
 Mark samples
 ------------
@@ -129,4 +129,4 @@ The turn-on row allows 3 us from EN rising until every current of the chain is w
      - 0.47
      - 
 
-What is left when FAST falls is held by the 1 Mohm and 10 pF gate filters for about 10 us, so every current must already be within its band when FAST falls: 1.6 mV left on an IF stage's tail gate is 3% of its current. The overshoot of that gate after the boost decays with about 0.27 us, and the boost's end was placed so that five of those time constants pass before FAST falls at ss (doc/failures.rst). The same holds for each block's fast copy against its own bias, which mismatch moves: in the CI run, 33 of the 40 draws at ss took 2.47 to 2.96 us, six took 3.08 to 3.37 us, five of them held by the mixer's current, and in draw 1 the detector's current was still outside its band at the end of the 3.5 us record, which is why the mismatch row is open on signoff/pending.
+What is left when FAST falls is held by the 1 Mohm and 10 pF gate filters for about 10 us, so every current must already be within its band when FAST falls: 1.6 mV left on an IF stage's tail gate is 3% of its current. The overshoot of that gate after the boost decays with about 0.27 us, and the boost's end was placed so that five of those time constants pass before FAST falls at ss (doc/failures.rst). The same holds for each block's fast copy against its own bias, which mismatch moves: in the CI run, 33 of the 40 draws at ss took 2.47 to 2.96 us, six took 3.08 to 3.36 us, five of them held by the mixer's current, and in draw 1 the detector's current was still outside its band at the end of the 3.5 us record, which is why the mismatch row is open on signoff/pending.

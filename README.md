@@ -20,7 +20,7 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 
 | Row | Limit | Result | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| Burst 1011 at 1 mV, bit errors | 0 | 0 at the nominal draw, least slicer margin 12.3 mV at one carrier phase; fails in some mismatch draws, which no row runs (below) | tt | extracted core | CI, rx_burst |
+| Burst 1011 at 1 mV, bit errors | 0 | 0 at the nominal draw, least slicer margin 12.2 mV at one carrier phase; fails in some mismatch draws, which no row runs (below) | tt | extracted core | CI, rx_burst |
 | Burst 1011 at 3 mV, bit errors | 0 | 0 at every corner, least margin 22.2 mV (ff) | tt, ss, ff | extracted core | CI, rx_burst |
 | Burst 1011 at 3 mV, share of 40 mismatch draws decoded | at least 0.95 | 1 (40 of 40) | ss | extracted core | CI, rx_burst |
 | Detector and slicer, share of 40 mismatch draws resolved | at least 0.95 | 1 (40 of 40) | ss | schematic of kw_det and kw_slicer | CI, detslicer |
@@ -32,7 +32,7 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 | Beta-multiplier return ratio | at most -2 dB | -4.69 dB at most (ff) | tt, ss, ff | extracted core | CI, bias_loop |
 | DET - REF per mV of supply ripple, 100 kHz to 10 MHz (own) | at most 0.1 mV/mV | missed at ff, open: 0.107 mV/mV with a 3 mV mark (ff), 0.097 (ss), 0.089 (tt); 0.047 mV/mV with no carrier (ss) | tt, ss, ff | extracted core | CI, det_supply |
 | Settling of DET - REF after the LO starts (own) | at most 1 us | 0 us, DET - REF stays within 1.2 mV | tt, ss, ff | extracted core | CI, lo_start |
-| The same over 40 mismatch draws (own) | at most 1 us in every draw | 0.605 us at most | ss | extracted core | CI, lo_start |
+| The same over 40 mismatch draws (own) | at most 1 us in every draw | 0.606 us at most | ss | extracted core | CI, lo_start |
 | Slicer decision at 10 mV after a 300 mV overload (own) | at most 50 ns | 37.1 ns at most (ss) | tt, ss, ff | schematic of kw_det and kw_slicer | CI, detslicer |
 | Model against transistors, gain from mixer input to kw_if2 output at 20 MHz | within 1.5 dB | 0.019 dB (tt), 0.019 dB (ss), 0.023 dB (ff) | tt, ss, ff | model, and extracted core | CI, model (ss: make model-params) |
 | Correlator bench around the model, failed checks | 0 | 0 of 1,468 | model fitted on the extracted core at ss | RTL | CI, logic |
@@ -42,16 +42,16 @@ Each figure names the run that made it and the netlist. "CI" is the run of `.ci/
 | Least carrier that the model decodes (own) | at most 1 mV | 0.941 mV | tt | model | CI, model |
 | Model against transistors, detector's fit error over eight amplitudes (own) | at most 10% | 3.81% (tt), 4.11% (ss), 3.22% (ff) | tt, ss, ff | model and schematic of kw_det | CI, model (ss: make model-params) |
 | Model against transistors, slicer's decision-time fit error (own) | at most 20% | 4.17% (tt), 3.72% (ss), 3.70% (ff) | tt, ss, ff | model and schematic of kw_slicer | CI, model (ss: make model-params) |
-| Model against transistors, least margin of the 3 mV burst (own) | within 3 mV | 1.09 mV (model 28.48 mV, transistors 27.39 mV) | ss | model and extracted core | CI, model |
+| Model against transistors, least margin of the 3 mV burst (own) | within 3 mV | 1.15 mV (model 28.48 mV, transistors 27.33 mV) | ss | model and extracted core | CI, model |
 | Committed parameters of the correlator's bench against the fit (own) | at most 1 tolerance | 0.002 tolerances: model/parameters_ss.txt is this fit | ss | model | CI, model |
 | Turn-on from EN: currents within 2%, DET - REF within 2 mV, worst of two turn-ons (own) | at most 3 us | 2.53 us at most (ss); 2.00 us (tt), 1.70 us (ff) | tt, ss, ff | extracted core | CI, turn_on |
-| The same over 40 mismatch draws, one turn-on (own) | at most 3 us in every draw | missed, open: 2.47 to 2.96 us in 33 of 40 draws; 3.08 to 3.37 us in draws 25, 26, 14, 34, 24 and 9, and never within the 3.5 us record in draw 1 | ss | extracted core | CI, turn_on |
+| The same over 40 mismatch draws, one turn-on (own) | at most 3 us in every draw | missed, open: 2.47 to 2.96 us in 33 of 40 draws; 3.08 to 3.36 us in draws 25, 26, 14, 34, 24 and 9, and never within the 3.5 us record in draw 1 | ss | extracted core | CI, turn_on |
 | Bias output back within 2% after EN low for 5 us (own) | at most 1 us | 0.88 us at most (ss); 0.58 us (tt), 0.55 us (ff) | tt, ss, ff | extracted core | CI, bias_enable |
 | Supply current with EN low, a millisecond after a window (own) | at most 2 uA | 1.42 uA at most (ff); 22 nA (tt), 1.4 nA (ss) | tt, ss, ff | extracted core | CI, listen |
 | Threshold source's current with EN low (own) | at most 100 nA | 19.8 nA at most (ff); 0.17 nA (tt) | tt, ss, ff | extracted core | CI, listen |
 | Listening power, a 6.5 us window every 7.8 ms (own) | at most 1 uW at tt, 5 uW at ff | 0.719 uW (tt), 3.46 uW (ff) | tt, ff | extracted core | CI, listen |
 | Wake after turn-on under a carrier preamble, 3 mV, bit errors (own) | 0 | 0 at every corner, least slicer margin 21.8 mV (ff) | tt, ss, ff | extracted core | CI, wake |
-| The same at 1 mV (own) | 0 | 0 at the nominal draw, least slicer margin 11.8 mV at one carrier phase (below) | tt | extracted core | CI, wake |
+| The same at 1 mV (own) | 0 | 0 at the nominal draw, least slicer margin 11.7 mV at one carrier phase (below) | tt | extracted core | CI, wake |
 
 The supply power is 0.400 mW at ss and 0.922 mW at ff with the 3 mV burst (CI, rx_burst). The noise row is a stretch row and gates nothing. It read 10.98 nV/rtHz on the schematic in the CI run before the core was drawn. The bench refers the output noise through the conversion gain, and the extracted mixer's gain is 0.8 dB below its schematic's at tt.
 
@@ -63,7 +63,7 @@ The mismatch rows use 40 fixed-seed draws at ss. Their least margins in the CI r
 |---|---|---|---|
 | Burst 1011 at 3 mV decoded | 21.1 mV at the slicer input | 7 | 21.5 mV (draw 8) |
 | Detector and slicer resolved | 20.8 mV at the slicer input | 7 | 20.9 mV (draw 8) |
-| Settling after the LO starts | 0.395 us under the limit (0.605 us) | 7 | 0.399 us (draw 37) |
+| Settling after the LO starts | 0.394 us under the limit (0.606 us) | 7 | 0.399 us (draw 37) |
 
 At the corner crossings that the specification's ranges allow, rx_burst at 3 mV decoded 1011 with a least margin of 20.3 mV at ss, 0 C, 1.4 V with low passives and 28.8 mV at ff, 70 C, 1.4 V with high passives (make crossings, extracted core). The operating points at the corners and crossings are in doc/operating_points.rst, the review cases in doc/design_review.rst, and the design failures in doc/failures.rst. signoff/pending, the list of what is not met or not built, holds two rows: the turn-on over the 40 mismatch draws at ss (below), and the detector's supply rejection with a mark at ff, where the chain's own low-frequency path gives 0.107 mV/mV on the schematic core as well as the extracted one (doc/failures.rst). The noise row is a stretch row and is missed, as stated above.
 
@@ -118,13 +118,13 @@ The correlator's testbench (benches/logic/correlator_tb.sv) drives kw_corr from 
 
 EN is a VDD-level input, active high. With EN low every bias branch is off and kw_bias pulls its outputs to VSS, the beta multiplier's start-up is armed again for the next rise, kw_det's transmission gate opens the threshold current's path so that the host's source carries none, and DOUT is held low. The off current a millisecond after a listen window is 22 nA at tt, 1.4 nA at ss and 1.42 uA at ff and 70 C, and 19.8 nA of it at most flows from the threshold source (CI listen, extracted core). The host's threshold current in the benches where EN moves comes from a pfet_01v8_lvt mirror on the receiver's supply, whose compliance ends at the supply, so an open switch means no current.
 
-When EN rises, kw_bias's timer (about 1 Mohm and 2.3 pF) starts as soon as the beta multiplier runs, and FAST bypasses the IF stages' and the detector's gate filters and the mixer's gate resistors for about 1.8 us at tt, while copies at four to eight times the current drive the replica nodes and a boost charges the couplers. With the LO and ITH starting with EN and no carrier, every current is within 2% of its final value and DET - REF within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the second turn-on after 5 us with EN low included). Over the 40 mismatch draws at ss this is not yet met: 33 draws take 2.47 to 2.96 us, six take 3.08 to 3.37 us, five of them held by the mixer's current and one (draw 25) by the detector's, and in draw 1 the detector's current is still outside its band at the end of the 3.5 us record (CI turn_on); the row is open on signoff/pending. Two changes simulated on a copy, an earlier end of the mixer's boost and a larger gate-bias mirror in kw_det, brought it to 38 of 40 draws, the other two at 3.05 and 3.02 us, and were not taken into this design (doc/failures.rst). The timer is held while the start-up node is high, so after EN rises it counts from the bias running; with EN tied high through a supply ramp that does not hold at ss and ff (below).
+When EN rises, kw_bias's timer (about 1 Mohm and 2.3 pF) starts as soon as the beta multiplier runs, and FAST bypasses the IF stages' and the detector's gate filters and the mixer's gate resistors for about 1.8 us at tt, while copies at four to eight times the current drive the replica nodes and a boost charges the couplers. With the LO and ITH starting with EN and no carrier, every current is within 2% of its final value and DET - REF within 2 mV of its quiet value after 2.00 us at tt, 2.53 us at ss and 1.70 us at ff (CI turn_on, extracted core, the second turn-on after 5 us with EN low included). Over the 40 mismatch draws at ss this is not yet met: 33 draws take 2.47 to 2.96 us, six take 3.08 to 3.36 us, five of them held by the mixer's current and one (draw 25) by the detector's, and in draw 1 the detector's current is still outside its band at the end of the 3.5 us record (CI turn_on); the row is open on signoff/pending. Two changes simulated on a copy, an earlier end of the mixer's boost and a larger gate-bias mirror in kw_det, brought it to 38 of 40 draws, the other two at 3.05 and 3.02 us, and were not taken into this design (doc/failures.rst). The timer is held while the start-up node is high, so after EN rises it counts from the bias running; with EN tied high through a supply ramp that does not hold at ss and ff (below).
 
-Listening, the receiver is on for a 6.5 us window every 7.8 ms: 0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits. One window with no carrier costs 5.30 nJ at tt, and the average supply power is 0.719 uW at tt, 0.370 uW at ss and 3.46 uW at ff (CI listen, extracted core). It counts the receiver's supply and the host's threshold mirror, fed from it, and not the host's LO, reference or logic. The scheduler and the correlator's second record are later work. The wake bench turns the receiver on under a carrier preamble and then checks that a space and 1011 are decoded by kit flip-flops on either edge of a bit clock that starts with EN: at 3 mV every corner decoded every sample with no error, with a least slicer margin of 21.8 mV at ff, and at 1 mV at tt, at the nominal draw, with 11.8 mV at one carrier phase (CI wake, extracted core).
+Listening, the receiver is on for a 6.5 us window every 7.8 ms: 0.5 us for the host's clocks, 1 us for the scheduler's synchroniser, six turn-on bits and four listen bits. One window with no carrier costs 5.30 nJ at tt, and the average supply power is 0.719 uW at tt, 0.370 uW at ss and 3.46 uW at ff (CI listen, extracted core). It counts the receiver's supply and the host's threshold mirror, fed from it, and not the host's LO, reference or logic. The scheduler and the correlator's second record are later work. The wake bench turns the receiver on under a carrier preamble and then checks that a space and 1011 are decoded by kit flip-flops on either edge of a bit clock that starts with EN: at 3 mV every corner decoded every sample with no error, with a least slicer margin of 21.8 mV at ff, and at 1 mV at tt, at the nominal draw, with 11.7 mV at one carrier phase (CI wake, extracted core).
 
 The bias starts by itself within 6.26 us (ss, 1 us ramp) of the end of a supply ramp with EN tied high (CI startup, extracted core). With EN tied high, though, a fast ramp at ss and ff first leaves the beta multiplier in a state of nearly no current in which the start-up has already released the timer, so FAST runs out before the bias starts: after a 1 us ramp the IF stages' currents settle after 3.2 us at tt but 63.5 us at ss and 44.6 us at ff (make powerup, extracted core, run once outside CI). A host that ties EN high waits about 70 us after the ramp before it relies on a decode at ss; one that takes EN low and then high once the supply is up gets the turn-on above. This is open; the changes tried are in doc/failures.rst.
 
-The LO must run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain. The time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, is 0 at tt, ss and ff at the nominal draw, where DET - REF stays within 1.2 mV of its final value, and at most 0.605 us over the 40 draws at ss (draw 7) (CI, lo_start, extracted core). The rx_burst bench runs the LO for 1 us before its record starts.
+The LO must run before a burst can be decoded. When the LO starts, the mixer's output offset steps onto the AC-coupled IF chain. The time from LO start until DET - REF is back within 2 mV of its final value, with no carrier, is 0 at tt, ss and ff at the nominal draw, where DET - REF stays within 1.2 mV of its final value, and at most 0.606 us over the 40 draws at ss (draw 7) (CI, lo_start, extracted core). The rx_burst bench runs the LO for 1 us before its record starts.
 
 ## Use
 
@@ -141,4 +141,4 @@ Each bench in benches/ is a plain ngspice deck that signoff runs at every corner
 
 ## Run time
 
-The CI run of `.ci/run` for this design, on a clean clone with an empty HOME and 8 cores, took 3 h 33 min (08:25:30 to 11:58:07), against an aim of 30 minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS, `make rx` on its own fresh clone decoded 1011 at 1 mV, and signoff/receiver.toml ended SIGNOFF OPEN: 31 of its 33 rows passed, its five planted faults were each caught, and the two rows that failed are those on signoff/pending, the turn-on over the mismatch draws and the detector's supply rejection with a mark at ff. The receiver's rows took 12,421 s and its faults 329 s. This host ran ngspice about three times as slowly as the host of the run before, which took 2 h 5 min on the same design: the two turn-ons at ff took 3,578 s here against 1,147 s there. The benches share the 8 cores, so their spans overlap. In ngspice time, rx_burst's 44 runs took 25,335 s (the longest 812 s, at ff), detslicer's 43 runs 12,641 s, turn_on's 43 runs 31,799 s (2,696 to 3,578 s for the two turn-ons at each corner, 427 to 687 s a draw), lo_start's 43 runs 16,399 s and wake's four runs 7,347 s (the longest 2,035 s, at ff). rx_burst and wake step at 50 ps; rx_burst's runs took 60% of the Newton iterations that they took at 25 ps, and wake's run at tt and 1 mV 61% on a copy; the turn-on and wake rows start first among the project's own rows, so the mismatch draws of turn_on and lo_start fill the end of the run. The run before these changes, on the same design, did not finish within the 7,200 s that a landing allows (doc/failures.rst). Every row and every draw stays in CI; none was moved to a make target. The figures of the README, the datasheet and doc/design_review.rst marked CI come from this run, on the design of the commit it cloned; what was committed after it changes documents, comments and the datasheet's plots only.
+The CI run of `.ci/run` for this design, on a clean clone with an empty HOME and 8 cores, took 1 h 11 min (14:51:15 to 16:02:19), against an aim of 30 minutes, and exited 0. signoff/core.toml ended SIGNOFF PASS, `make rx` on its own fresh clone decoded 1011 at 1 mV, and signoff/receiver.toml ended SIGNOFF OPEN: 31 of its 33 rows passed, its five planted faults were each caught, and the two rows that failed are those on signoff/pending, the turn-on over the mismatch draws and the detector's supply rejection with a mark at ff. The receiver's rows took 4,048 s and its faults 212 s. The benches share the 8 cores, so their spans overlap, and the run is bound by the sum of ngspice time: 30,705 s in all, of which rx_burst's 44 runs took 9,483 s (the longest 292 s, at ff), turn_on's 43 runs 7,484 s (571 to 747 s for the two turn-ons at each corner, 115 to 165 s a draw), detslicer's 43 runs 6,195 s, lo_start's 43 runs 3,837 s and wake's four runs 2,345 s (the longest 641 s, at ff). The two CI runs before this one did not finish within the 7,200 s that a landing allows (doc/failures.rst). turn_on and lo_start, which carry no carrier, now leave the step to the truncation error under a 1 ns cap, and rx_burst and wake step under a 100 ps cap. detslicer, unchanged, took 6,195 s here against 12,641 s in the CI run before, so this host ran ngspice about twice as fast that day; at one speed, the caps brought turn_on's and lo_start's ngspice time to about 48% of what it was at 50 ps, wake's to about 65% and rx_burst's to about 76%, and the whole to about 65%. Every row and every draw stays in CI; none was moved to a make target. The figures of the README, the datasheet and doc/design_review.rst marked CI come from this run, on the design of the commit it cloned; what was committed after it changes documents, comments and the datasheet's plots only.
