@@ -162,7 +162,7 @@ With the power-down and turn-on work the CI run took 2 h 5 min, against the aim 
 
 The next whole run, on the same design with documents changed, did not finish within the 7,200 s that a landing allows, where the run before had taken 7,004 s there. Cause: ngspice time alone, with rx_burst and wake stepping at 25 ps, and the longest single runs, the wake transients and the two turn-ons at each corner, started last, because signoff starts the runs in the order of the rows and theirs were the last rows. Fix: rx_burst and wake now step at 50 ps, as lo_start and turn_on do. On copies of the CI decks, 50 ps gave the least margin within 0.05 mV of 25 ps (12.334 against 12.361 mV at tt and 1 mV, 27.388 against 27.440 mV at ss, 22.216 against 22.256 mV at ff and 21.136 against 21.188 mV in draw 7 at ss, all at 3 mV), the same bits and the supply power within 0.01%, in 63% of the Newton iterations at tt; 100 ps moved the margin at tt and 1 mV by 0.17 mV for 47% and was not taken. wake at tt and 1 mV read the same bits and a least margin of 11.824 mV at 50 ps against 11.825 mV at 25 ps, in 61% of the Newton iterations. The turn-on and wake rows now come first among the project's own rows, so that the short runs of the mismatch draws fill the end of the run, and the turn_on and wake benches may run for 60 minutes: on a host that ran ngspice two to three times as slowly, the two turn-ons at tt and the wake runs passed the default 30 minutes. That is a run's time-out, not a limit. In the CI run after the change, every one of rx_burst's 44 runs read the same bits as at 25 ps, with the least margins 0.02 to 0.13 mV lower, in 60% of the Newton iterations (10.1 million against 16.8 million). The figures of make crossings in the README and doc/design_review.rst were read at 25 ps, before the change. That run took 3 h 33 min on a host that ran ngspice about three times as slowly as the host of the 2 h 5 min run (the two turn-ons at ff took 3,578 s against 1,147 s), so it tells the run's ngspice time, not the landing's wall time (the README's Run time).
 
-The run after that change did not finish within the 7,200 s either. Cause: the change cut about a tenth of the ngspice time, while the same work had taken 7,004 s in one landing and more than 7,200 s in the next, so the landing's time varies by more than that cut; the 50 ps cap still bound the step through most of turn_on's and lo_start's records, including turn_on's 5 us with EN low, where the LO is stopped. Fix: turn_on and lo_start, which carry no carrier and read their figures through 20 ns low-passes or a 2 mV band, now leave the step to the truncation error under a 1 ns cap, and rx_burst and wake step under a 100 ps cap. On copies of the CI decks (ngspice, extracted core), 1 ns read the turn-on within 0.005 us of 50 ps (1.699 against 1.704 us at ff, 3.365 against 3.370 us in draw 9 at ss, 3.077 us in draw 25 at both, and no value in draw 1 at both) and the quiet DET - REF within 0.04 mV, and lo_start's settling within 0.0003 us (0.6055 against 0.6052 us in draw 7 at ss, its slowest), in 40 to 43% of the time points. At 100 ps rx_burst read the same bits as at 50 ps, least margins 0.15 mV lower at tt and 1 mV (12.188 against 12.334 mV), 0.04 mV at ff and 0.08 mV in draw 1 at ss at 3 mV, and the supply power within 0.01%, in 72 to 77% of the Newton iterations; wake read the same bits and margins 0.11 mV (tt, 1 mV) and 0.01 mV (ff, 3 mV) lower, in 68 to 71%. Three other changes were simulated and not taken: a 1 ns cap on rx_burst and wake, which moved the least margin at tt and 1 mV by 2.1 and 1.7 mV; KLU, which cut rx_burst's time by 13% with the same figures but gave turn_on an operating point with EN high at 24 uA in kw_if1 against 55 uA, so that the IF currents never reached their final values; and device bypass, which gave turn_on no settled figure. detslicer keeps its 0.2 ns cap: at 0.5 and 1 ns its least margin at ss moved by -0.62 and +0.35 mV, at 1 ns six draws at ss (7, 8, 9, 18, 22 and 39) read margins 0.25 to 0.44 mV higher and the time left after a mark's release 1.5 to 3.4 ns longer, all in the optimistic direction, and the documents quote those figures. In the CI run after the change (the README's Run time), every row gave the same verdict as in the run before; rx_burst's 44 runs read the same bits with least margins 0.02 to 0.19 mV lower, and turn_on's draws the same six draws past 3 us and no value in draw 1. That run took 1 h 11 min on a host that ran ngspice about twice as fast that day (detslicer, unchanged, took 6,195 s against 12,641 s), and at one speed its ngspice time was about 65% of the run before. The landing's own time was not measured here.
+The run after that change did not finish within the 7,200 s either. Cause: the change cut about a tenth of the ngspice time, while the same work had taken 7,004 s in one landing and more than 7,200 s in the next, so the landing's time varies by more than that cut; the 50 ps cap still bound the step through most of turn_on's and lo_start's records, including turn_on's 5 us with EN low, where the LO is stopped. Fix: turn_on and lo_start, which carry no carrier and read their figures through 20 ns low-passes or a 2 mV band, now leave the step to the truncation error under a 1 ns cap, and rx_burst and wake step under a 100 ps cap. On copies of the CI decks (ngspice, extracted core), 1 ns read the turn-on within 0.005 us of 50 ps (1.699 against 1.704 us at ff, 3.365 against 3.370 us in draw 9 at ss, 3.077 us in draw 25 at both, and no value in draw 1 at both) and the quiet DET - REF within 0.04 mV, and lo_start's settling within 0.0003 us (0.6055 against 0.6052 us in draw 7 at ss, its slowest), in 40 to 43% of the time points. At 100 ps rx_burst read the same bits as at 50 ps, least margins 0.15 mV lower at tt and 1 mV (12.188 against 12.334 mV), 0.04 mV at ff and 0.08 mV in draw 1 at ss at 3 mV, and the supply power within 0.01%, in 72 to 77% of the Newton iterations; wake read the same bits and margins 0.11 mV (tt, 1 mV) and 0.01 mV (ff, 3 mV) lower, in 68 to 71%. Three other changes were simulated and not taken: a 1 ns cap on rx_burst and wake, which moved the least margin at tt and 1 mV by 2.1 and 1.7 mV; KLU, which cut rx_burst's time by 13% with the same figures in draw 1 at ss but gave turn_on's operating point with EN high a supply current of 24 uA in kw_if1 against 55 uA, so that the IF currents never reached their final values in that draw; and ngspice's device bypass (bypass=1), which gave turn_on no settled figure in the same draw. detslicer keeps its 0.2 ns cap: at 0.5 and 1 ns its least margin at ss moved by -0.62 and +0.35 mV, at 1 ns six draws at ss (7, 8, 9, 18, 22 and 39) read margins 0.25 to 0.44 mV higher and the time left after a mark's release 1.5 to 3.4 ns longer, all in the optimistic direction, and the documents quote those figures. In the CI run after the change (the README's Run time), every row gave the same verdict as in the run before; rx_burst's 44 runs read the same bits with least margins 0.02 to 0.19 mV lower, and turn_on's draws the same six draws past 3 us and no value in draw 1. That run took 1 h 11 min on a host that ran ngspice about twice as fast that day (detslicer, unchanged, took 6,195 s against 12,641 s), and at one speed its ngspice time was about 65% of the run before. The landing's own time was not measured here.
 
 
 A floating FAST net stopped the operating point
