@@ -42,8 +42,8 @@ rith vdd ith 1meg
 save v(xdut.det) v(xdut.ref)
 * The step is left to the truncation error, with a cap of 1 ns. On copies of the CI decks the
 * cap read the same settling time as 50 ps (0.6055 against 0.6052 us in the slowest draw at ss,
-* 0 at tt) with the final value within 0.03 mV, in 40 to 42% of the time points. A burst bench
-* with a carrier keeps a 50 ps cap: there 1 ns moved the least margin at tt and 1 mV by 2.1 mV.
+* 0 at tt) with the final value within 0.03 mV, in 40 to 42% of the time points. The burst benches,
+* with a carrier, keep a 100 ps cap: there 1 ns moved the least margin at tt and 1 mV by 2.1 mV.
 tran 100p $&tstop 0 1n
 let tend = $&tstop
 let tbegin = tend - $&tfinal
